@@ -1,0 +1,87 @@
+"""AC decks of the analog core at a fixed code, and the AC binary search on the code."""
+
+import numpy as np
+
+import measure
+import spice
+
+CORE_FILES = ("spice/filter.spice", "spice/core.spice")
+LOAD_F = 0.5e-12
+BUFFER = "sky130_fd_sc_hd__buf_2"
+
+
+def drivers(levels):
+    """DC logic levels into the core through kit buffers, as the tuner would drive them."""
+    lines = []
+    for net, high in levels.items():
+        lines.append(f"v{net}_in {net}_in 0 {{{'vdd' if high else 0}}}")
+        lines.append(f"xbuf_{net} {net}_in 0 0 vdd vdd {net} {BUFFER}")
+    return "\n".join(lines)
+
+
+def code_levels(code, tune=False, sq=False, cmp_clk=False):
+    if not 0 <= code <= 63:
+        raise ValueError(f"code {code} outside 0 to 63")
+    levels = {f"c{bit}": bool(code >> bit & 1) for bit in range(6)}
+    levels.update(tune=tune, sq=sq, cmp_clk=cmp_clk)
+    return levels
+
+
+AC_SOURCES = "vsourcep sourcep vcm dc 0 ac 0.5\nvsourcen sourcen vcm dc 0 ac 0.5 180"
+
+
+def core_bench(corner, code, load_f=LOAD_F, extra="", sources=AC_SOURCES):
+    """Core at a code, inputs from 1 kohm a side around vcm, bp loaded with load_f a side."""
+    return f"""core at code {code}, {corner.name}
+{corner.includes(*CORE_FILES, kit_cells=[BUFFER])}
+vsupply vdd 0 {{vdd}}
+{drivers(code_levels(code))}
+rinp inp sourcep 1k
+rinn inn sourcen 1k
+{sources}
+cloadp bpp 0 {load_f}
+cloadn bpn 0 {load_f}
+xcore inp inn bpp bpn vcm sq tune cmp_clk cmp c5 c4 c3 c2 c1 c0 vdd 0 core
+* gmin stepping never converges on the core and costs 10 s a point, so go straight to source stepping
+.options noopiter gminsteps=0
+{extra}"""
+
+
+def core_ac(corner, code, name, sweep="dec 100 1e5 1e7", load_f=LOAD_F):
+    deck = core_bench(corner, code, load_f) + f"""
+.control
+ac {sweep}
+let response = v(bpp) - v(bpn)
+let hr = real(response)
+let hi = imag(response)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt hr hi
+.endc
+.end
+"""
+    _, folder = spice.run(corner, name, deck)
+    table = measure.read_table(folder / "ac.txt", ["frequency", "hr", "hi"])
+    return table["frequency"], table["hr"] + 1j * table["hi"]
+
+
+def phase_at_1mhz(corner, code, name):
+    freq, response = core_ac(corner, code, name, sweep="lin 3 0.99e6 1.01e6")
+    return measure.phase_deg(freq, response, 1e6)
+
+
+def ac_search(corner, bits=(5, 4, 3, 2, 1, 0), code=0, label="search"):
+    """Binary search on the bp phase at 1 MHz: a leading phase means f_o is above 1 MHz."""
+    history = []
+    for bit in bits:
+        code |= 1 << bit
+        phase = phase_at_1mhz(corner, code, f"{label}_{code:02d}")
+        history.append((code, phase))
+        if phase > 0:
+            code &= ~(1 << bit)
+    return code, history
+
+
+def bandpass_at(corner, code, name, load_f=LOAD_F):
+    freq, response = core_ac(corner, code, name, load_f=load_f)
+    return measure.bandpass(freq, response)

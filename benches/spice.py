@@ -1,0 +1,107 @@
+"""ngspice runs for the command benches, in the folder that signoff gives."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|simulation interrupted|singular matrix|no convergence|"
+    r"could not find|unknown subckt|unable to find",
+    re.IGNORECASE,
+)
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.name = environment("SIGNOFF_CORNER")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+    def includes(self, *files, kit_cells=()):
+        # ngspice expands no environment variable inside a .model string, so the
+        # d_cosim path to the compiled tuner is resolved here
+        netlist = self.netlist.read_text()
+        resolved = self.folder / "cells_resolved.spice"
+        resolved.write_text(netlist.replace("$ROOT", str(ROOT)))
+        lines = [f".include {self.header}", f".include {resolved}"]
+        missing = [c for c in kit_cells if f".subckt {c} " not in netlist]
+        if missing:
+            path = self.folder / "kit_cells.spice"
+            path.write_text(kit_subckts(missing))
+            lines.append(f".include {path}")
+        lines += [f".include {ROOT / name}" for name in files]
+        return "\n".join(lines)
+
+
+def kit_subckts(names):
+    """The named cells of the kit's sky130_fd_sc_hd netlist, for bench-level drivers."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text().splitlines()
+    found = []
+    for name in names:
+        start = next((i for i, line in enumerate(text) if line.startswith(f".subckt {name} ")), None)
+        if start is None:
+            raise SimulationError(f"{name} is not in {library}")
+        end = next(i for i in range(start, len(text)) if text[i].startswith(".ends"))
+        found.append("\n".join(text[start:end + 1]))
+    return "\n".join(found) + "\n"
+
+
+def run(corner, name, text, timeout=3600):
+    """Run one deck in the corner's folder and return its printed figures and log."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
+        env={**os.environ, "ROOT": str(ROOT)},
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if (FATAL.search(line) and "warning" not in line.lower()) or "mismatched xspice" in line.lower()]
+    if result.returncode != 0 or bad:
+        detail = "\n".join(bad[:10]) or log[-2000:]
+        raise SimulationError(f"{deck} failed (exit {result.returncode}):\n{detail}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, folder
+
+
+def need(figures, *names):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise SimulationError(f"missing figures: {', '.join(missing)}")
+    return [figures[n] for n in names]

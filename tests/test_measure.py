@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def biquad(fo, q, gain=1.0, points=401, span=(1e5, 1e7)):
+    freq = np.logspace(math.log10(span[0]), math.log10(span[1]), points)
+    s = 2j * math.pi * freq
+    wo = 2 * math.pi * fo
+    return freq, gain * (wo / q) * s / (s * s + (wo / q) * s + wo * wo)
+
+
+@pytest.mark.parametrize("fo,q", [(1.0e6, 3.0), (0.963e6, 2.4), (1.37e6, 3.6), (2.0e6, 3.0)])
+def test_bandpass_recovers_fo_and_q(fo, q):
+    freq, h = biquad(fo, q, gain=0.9)
+    result = measure.bandpass(freq, h)
+    assert result["fo_hz"] == pytest.approx(fo, rel=2e-3)
+    assert result["q"] == pytest.approx(q, rel=5e-3)
+    assert result["gain"] == pytest.approx(0.9, rel=5e-3)
+
+
+def test_bandpass_inverted_fails():
+    freq, h = biquad(1e6, 3)
+    with pytest.raises(MeasureError, match="inverted"):
+        measure.bandpass(freq, -h)
+
+
+def test_bandpass_lowpass_fails():
+    freq = np.logspace(5, 7, 401)
+    s = 2j * math.pi * freq
+    wo = 2 * math.pi * 1e6
+    with pytest.raises(MeasureError):
+        measure.bandpass(freq, wo * wo / (s * s + wo / 3 * s + wo * wo))
+
+
+def test_bandpass_peak_outside_sweep_fails():
+    freq, h = biquad(3e6, 3, span=(1e5, 2e6))
+    with pytest.raises(MeasureError, match="edge"):
+        measure.bandpass(freq, h)
+
+
+def test_bandpass_garbled_input_fails():
+    freq, h = biquad(1e6, 3)
+    h[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.bandpass(freq, h)
+    with pytest.raises(MeasureError):
+        measure.bandpass(freq[::-1], h)
+    with pytest.raises(MeasureError):
+        measure.bandpass(freq[:5], h[:5])
+
+
+def test_phase_sign_at_one_megahertz():
+    freq, h = biquad(1.1e6, 3)
+    assert measure.phase_deg(freq, h, 1e6) > 10
+    freq, h = biquad(0.9e6, 3)
+    assert measure.phase_deg(freq, h, 1e6) < -10
+
+
+def sine(a1, a3, phase3=0.7, fo=1e6, periods=6, points=3000):
+    t = np.linspace(0, periods / fo, points)
+    w = 2 * math.pi * fo
+    return t, 0.01 + a1 * np.sin(w * t) + a3 * np.sin(3 * w * t + phase3)
+
+
+def test_hd3_recovers_known_ratio():
+    t, v = sine(0.1, 0.001)
+    assert measure.hd3_dbc(t, v, 1e6) == pytest.approx(-40.0, abs=0.05)
+    t, v = sine(0.1, 0.02)
+    assert measure.hd3_dbc(t, v, 1e6) == pytest.approx(-13.98, abs=0.05)
+
+
+def test_hd3_swapped_harmonics_read_positive():
+    t, v = sine(0.001, 0.1)
+    assert measure.hd3_dbc(t, v, 1e6) == pytest.approx(40.0, abs=0.05)
+
+
+def test_hd3_garbled_fails():
+    t, v = sine(0.1, 0.001)
+    with pytest.raises(MeasureError):
+        measure.hd3_dbc(t[:100], v[:100], 1e6)
+    v[5] = np.inf
+    with pytest.raises(MeasureError):
+        measure.hd3_dbc(t, v, 1e6)
+    with pytest.raises(MeasureError):
+        measure.hd3_dbc(t[::-1], v, 1e6)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([61.0, 75.0], "min") == 61.0
+    assert measure.worst([75.0, 61.0], "min") == 61.0
+    assert measure.worst([1.2, 3.4], "max") == 3.4
+    assert measure.worst([3.4, 1.2], "max") == 3.4
+    with pytest.raises(MeasureError):
+        measure.worst([], "max")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+def test_fo_error():
+    assert measure.fo_error_pct(1.03e6) == pytest.approx(3.0)
+    assert measure.fo_error_pct(0.97e6) == pytest.approx(3.0)
+    assert measure.fo_error_pct(2e6) == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        measure.fo_error_pct(-1e6)
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency v(a) \n 1 2\n 3 4\n")
+    table = measure.read_table(good, ["frequency", "v(a)"])
+    assert list(table["v(a)"]) == [2.0, 4.0]
+    with pytest.raises(MeasureError, match="no column"):
+        measure.read_table(good, ["v(b)"])
+    with pytest.raises(MeasureError, match="no such"):
+        measure.read_table(tmp_path / "missing.txt")
+    for case in ("garbled_table.txt", "short_row_table.txt", "empty_table.txt"):
+        with pytest.raises(MeasureError):
+            measure.read_table(CASES / case)
