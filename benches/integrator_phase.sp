@@ -11,15 +11,15 @@ vdrivep drivep vcm dc 0 ac 0.5
 vdriven driven vcm dc 0 ac -0.5
 xint1 drivep driven bpp bpn vs vcm vdd 0 integrator
 
-* the filter on bp: ga1, integrator 2, pins and comparator
+* the filter on bp: ga1, integrator 2, the 0.5 pF pins and the 0.44 pF comparator input
 xga1 bpn bpp hpp hpn vs vcm vdd 0 ota
 xint2 bpp bpn lpp lpn vs vcm vdd 0 integrator
-xclpp lpp 0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
-xclpn lpn 0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+xclpp lpp 0 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+xclpn lpn 0 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 chpp hpp 0 1
 chpn hpn 0 1
-cloadp bpp 0 0.52p
-cloadn bpn 0 0.52p
+cloadp bpp 0 0.94p
+cloadn bpn 0 0.94p
 cw_bpp bpp 0 8f
 cw_bpn bpn 0 8f
 

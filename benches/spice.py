@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s|$)")
 FATAL = re.compile(
     r"(^|\s)(error|fatal)\b|timestep too small|simulation interrupted|singular matrix|no convergence|"
     r"could not find|unknown subckt|unable to find",
@@ -92,12 +92,17 @@ def run(corner, name, text, timeout=3600):
     if result.returncode != 0 or bad:
         detail = "\n".join(bad[:10]) or log[-2000:]
         raise SimulationError(f"{deck} failed (exit {result.returncode}):\n{detail}")
+    return parse_figures(log), folder
+
+
+def parse_figures(log):
+    """Figures printed as 'name = number', by meas (with its trailing window) or echo."""
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures, folder
+    return figures
 
 
 def need(figures, *names):

@@ -123,3 +123,26 @@ def test_read_table(tmp_path):
     for case in ("garbled_table.txt", "short_row_table.txt", "empty_table.txt"):
         with pytest.raises(MeasureError):
             measure.read_table(CASES / case)
+
+
+def test_parse_figures_from_ngspice_log():
+    import spice
+
+    log = """isearch             =  -2.617326e-04 from=  3.000000e-05 to=  4.400000e-05
+done_at             =  4.587622e-05
+Error: measure  code9  when(WHEN) : out of interval
+code9 = failed
+note = 1.2abc
+"""
+    figures = spice.parse_figures(log)
+    assert figures == {"isearch": -2.617326e-04, "done_at": 4.587622e-05}
+    with pytest.raises(spice.SimulationError, match="code9"):
+        spice.need(figures, "done_at", "code9")
+
+
+def test_simulation_error_lines():
+    import spice
+
+    assert spice.FATAL.search("Error: measure  done_at  when(WHEN) : out of interval")
+    assert spice.FATAL.search("doAnalyses: TRAN:  Timestep too small")
+    assert not spice.FATAL.search("Note: Starting source stepping")
