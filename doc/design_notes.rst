@@ -33,6 +33,9 @@ No model bin at L = 32
 Output noise over the limit (attempt 1)
    The bp noise from 0.5 to 2 MHz at 105 C is 249 to 289 uVrms over the corners (dev bench of the filter with ideal vs, schematic), against the specification's 200 uVrms. Cause: the kit's channel noise is far above the plan's gamma of 0.7. A single device gave gamma of 1.94 for the nfet_01v8_lvt input and 1.21 for the pfet_01v8_lvt mirror at 105 C, and a unit's noise factor is 6.3 rather than 2.7. The input devices alone give about 210 uVrms. Meeting the limit needs about 1.8 times the capacitance and G, an architecture change that is still open.
 
+Q over mismatch samples (finding, no design attempt yet)
+   In the ac bench over 10 fixed-seed mismatch samples at tt (schematic), Q ranged from 2.60 to 5.35 against the specification's 2.4 to 3.6, and the peak gain from 0.80 to 1.93. An operating point of sample 3 put the bp common mode 80 mV below vcm and the lp common mode 133 mV above it, while sample 2 held every node within 12 mV. Cause: the triode common-mode sense takes only about 13 mV of each NMOS output branch's drop, so the loop corrects a current mismatch of 3% only after about 150 mV of common-mode error, and the tail-less pairs of the next stage take their G from that common mode. Proposed fix: a stronger common-mode sense, either triode devices that take a larger share of the drop or a separate common-mode amplifier, with the node common modes printed by the ac bench.
+
 Comparator input capacitance on the bp node
    The comparator came out at 0.44 pF a side instead of the 20 fF first assumed, which put bp 0.42 pF heavier than lp and raised Q by about 2%. Fix: the extra lp capacitor is 0.69 pF, the comparator input plus the centre of the output load.
 

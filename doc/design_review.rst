@@ -64,7 +64,7 @@ First review
      - 1 degree of excess phase in each integrator raises Q by about 12%, and strong-inversion mirrors put their poles at 20 to 40 MHz.
      - serious
      - R_z cancels the excess phase at tt, and the mirror poles stay at 50 MHz or above at slow_cold.
-     - the q row at every corner. The integrator's excess phase is not printed by a committed bench yet (pending ``excess_phase``).
+     - integrator_phase bench: ``excess_deg`` at every corner (a stretch project row at 0.35 degrees an integrator), and the q row at every corner.
 
 Second review
 -------------
@@ -87,14 +87,14 @@ Second review
      - The square wave follows the replica overdrive and reaches about 196 mV at fast_hot, where gain compression moves the lock point by up to 3%.
      - serious
      - Hold the step near 100 mV at every corner and add compression to the budget and the model.
-     - open (pending ``vsq_step``).
+     - open (pending ``vsq_step``). The step measured 102, 136 and 179 mV at slow_cold, tt and fast_hot in the tuning-path testbench, and the compression itself was not simulated.
    * - 13
      - With the code frozen after a search at -40 C, warming to 105 C leaves f_o about 8% low, and no bench trims at one temperature and measures at another.
      - serious
      - A repeat search by an rst_n pulse, with the largest temperature and supply change allowed before it, derived from a bench that trims at one extreme and measures at the other.
-     - open (pending ``retrim``).
+     - open (pending ``retrim``). The case holds and is larger than estimated: a slow part trimmed at -40 C to 1.016 MHz reads 0.823 MHz at 105 C with the code frozen, and a fast part trimmed at 105 C reads 0.883 MHz at -40 C (AC at the trimmed code, schematic).
    * - 14
      - The filter's own offset at bp adds to the comparator's and widens the dead zone to 0.9 to 1.6%, against 0.43% budgeted.
      - serious
      - One offset limit for integrator 2 and the comparator together, and integrator 2's offset in the model's mismatch samples.
-     - open (pending ``bp_offset``).
+     - open (pending ``bp_offset``). Not simulated yet.

@@ -1,0 +1,143 @@
+arbitune datasheet
+==================
+
+arbitune is a fully differential gm-C bandpass biquad with its own start-up tuning loop, for SKY130. It is built as a KHN state-variable filter from fourteen identical OTA units and two integrating cap_mim_m3_1 pairs, and it centres itself on a 1 MHz reference derived from a 4 MHz clock.
+
+Operation
+---------
+
+Every unit has a tail-less nfet_01v8_lvt input pair with its sources on the shared node vs, which vsbuf drives from a 6-bit res_high_po string DAC. Lowering vs raises every unit's overdrive and so G and f_o together, while Q and the peak gain are unit ratios and track the code. A replica of the input device in cmgen sets vcm one V_GS above the DAC's mid-code tap, so at code 32 every unit runs at the replica's current density and its G follows the constant-gm bias resistor.
+
+After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
+
+In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - clk cycles at 4 MHz
+     - time
+   * - start-up wait after reset release
+     - 64
+     - 16 us
+   * - each step, settle
+     - 24
+     - 6 us
+   * - each step, eight decisions
+     - 16
+     - 4 us
+   * - full search to done
+     - 304
+     - 76 us
+   * - test mode to done
+     - 144
+     - 36 us
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V, one supply for analog and logic
+   * - inp, inn
+     - input
+     - signal input, common mode at vcm, driven from 1 kohm a side or less
+   * - bpp, bpn
+     - output
+     - bandpass output, common mode at vcm, 0 to 0.5 pF a side
+   * - vcm
+     - output
+     - common-mode reference for the driver, gate loads only
+   * - clk
+     - input
+     - 4 MHz
+   * - rst_n
+     - input
+     - active low, the search starts at its release
+   * - test_en, code_in[5:0]
+     - input
+     - test mode and its start code, read at the first clock edge after reset release
+   * - code[5:0], done
+     - output
+     - the code in use, and the end of the search
+
+Characteristics
+---------------
+
+The figures are from the sign-off run quoted in the README, on the schematic with the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+   * - f_o before trim, code 32 (MHz)
+     - 0.959
+     - 0.747
+     - 1.216
+     -
+   * - f_o at codes 0 and 63 (MHz)
+     - 0.375, 1.465
+     - 0.143, 1.319
+     - 0.664, 1.648
+     -
+   * - f_o error after test-mode trim (%)
+     - 1.14
+     - 1.60
+     - 0.63
+     - 4
+   * - code after trim
+     - 35
+     - 46
+     - 19
+     -
+   * - Q at the trimmed code
+     - 3.12
+     - 2.99
+     - 3.34
+     - 2.4 to 3.6
+   * - peak gain at the trimmed code
+     - 1.05
+     - 1.00
+     - 1.13
+     -
+   * - HD3, 200 mVpp differential at f_o (dBc)
+     - -69.8
+     - -60.0
+     - -63.7
+     - -36
+   * - output noise, 0.5 to 2 MHz at 105 C (uVrms)
+     - 259.6
+     - 234.6
+     - 284.5
+     - 200
+   * - supply power at 1.8 V (mW)
+     - 0.471
+     -
+     -
+     - 1.2
+
+The full search on transistors at tt ends at code 35 with f_o 1.011 MHz (1.14% high) and raises done 75.9 us after reset release. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+
+Limitations
+-----------
+
+The following are open and listed in signoff/pending:
+
+- Q over mismatch samples at tt ranges from 2.60 to 5.35, because unit mismatch moves the common mode of the filter's nodes and the tail-less pairs take their G from it.
+- Output noise exceeds 200 uVrms at every corner.
+- With the code frozen, f_o moves by up to 18% when the temperature changes after the search, so the search must be repeated by an rst_n pulse after a large temperature change. The rule for when is not yet set.
+- The integrator is not yet drawn, so no figure here is from an extracted layout.
