@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid plots rtl lock test pytest signoff pending clean
+.PHONY: all setup gmid plots dac rtl lock test pytest signoff pending clean
 
 all: gmid rtl plots
 
@@ -20,6 +20,9 @@ gmid: setup
 
 plots: gmid
 	$(PY) tools/plot_gmid.py
+
+dac: setup
+	$(PY) tools/dac_netlist.py
 
 rtl: build/rtl/tuner.vvp
 

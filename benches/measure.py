@@ -152,3 +152,22 @@ def worst(values, sense):
     if sense == "min":
         return min(values)
     raise MeasureError(f"unknown sense {sense}")
+
+
+def direction_failures(group, below=None, above=None):
+    """Checks of test mode started from the groups next to the trimmed one.
+
+    A comparator that never decides keeps every bit, so the group below must end
+    at its top code and the group above must clear bit 1 (its bit 0 trial may sit
+    inside the harmonic bias of the lock point).
+    """
+    if group % 4:
+        raise MeasureError(f"group code {group} is not a multiple of 4")
+    failures = 0
+    if below is not None:
+        failures += below != group - 1
+    if above is not None:
+        if above >> 2 != (group + 4) >> 2:
+            raise MeasureError(f"test mode from {group + 4} left its group (ended at {above})")
+        failures += bool(above & 2)
+    return failures

@@ -14,9 +14,6 @@ def main():
 
     group, _ = search.ac_search(corner, bits=(5, 4, 3, 2), label="group")
 
-    # a comparator that never decides keeps every bit, so the group below must keep
-    # both bits and the group above must clear bit 1 (its bit 0 trial may sit inside
-    # the harmonic bias of the lock point)
     starts = {"test_mode": group}
     if group >= 4:
         starts["test_mode_below"] = group - 4
@@ -29,15 +26,12 @@ def main():
     code, done_us = ends["test_mode"]
     if code >> 2 != group >> 2:
         raise spice.SimulationError(f"test mode from {group} changed bits 5 to 2 (ended at {code})")
-    failures = 0
-    if "test_mode_below" in ends:
-        below = ends["test_mode_below"][0]
-        failures += below != group - 1
-        print(f"code_from_below = {below}")
-    if "test_mode_above" in ends:
-        above = ends["test_mode_above"][0]
-        failures += bool(above & 2)
-        print(f"code_from_above = {above}")
+    below = ends.get("test_mode_below", (None,))[0]
+    above = ends.get("test_mode_above", (None,))[0]
+    failures = measure.direction_failures(group, below, above)
+    for name, value in (("below", below), ("above", above)):
+        if value is not None:
+            print(f"code_from_{name} = {value}")
     ends = [end for end, _ in ends.values()]
 
     results = {c: search.bandpass_at(corner, c, f"ac_{c:02d}") for c in sorted(set(ends))}

@@ -12,6 +12,15 @@ gm/ID sweep read the wrong columns
 gm/ID sweep found no gate voltage
    ``save`` of the device vectors alone dropped ``v(g)``, and the sweep failed. Fix: the deck saves ``v(g)`` too.
 
+The tuner never started in the first whole-circuit run
+   done never rose, and ngspice warned that the co-simulator had no inputs or outputs. Cause: ngspice expands no environment variable inside a .model string, so the d_cosim path ``$ROOT/build/rtl/tuner.vvp`` did not resolve in a command bench. Fix: the command benches write a copy of the cell netlist with the path resolved, and a co-simulator port mismatch now fails the run.
+
+Operating point took 13 s a step
+   Every AC step of the search spent about 10 s in gmin stepping, which never converged on the core, before source stepping succeeded. Fix: the core decks skip straight to source stepping, which takes 3 s. The two methods were not compared on the same netlist, and a failed source stepping still fails the run.
+
+Supply current lost in the power bench
+   ngspice prints an averaging measurement with its window on the same line, which the first figure parser rejected, so the bench failed with no power figure. Fix: the parser accepts trailing text after the number, with a test on such a line.
+
 OTA, integrator and filter
 --------------------------
 

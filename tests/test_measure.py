@@ -146,3 +146,17 @@ def test_simulation_error_lines():
     assert spice.FATAL.search("Error: measure  done_at  when(WHEN) : out of interval")
     assert spice.FATAL.search("doAnalyses: TRAN:  Timestep too small")
     assert not spice.FATAL.search("Note: Starting source stepping")
+
+
+def test_direction_failures():
+    assert measure.direction_failures(32, below=31, above=36) == 0
+    assert measure.direction_failures(32, below=31, above=37) == 0
+    assert measure.direction_failures(32, below=31, above=39) == 1
+    assert measure.direction_failures(32, below=28, above=36) == 1
+    assert measure.direction_failures(32, below=28, above=39) == 2
+    assert measure.direction_failures(0, above=4) == 0
+    assert measure.direction_failures(60, below=59) == 0
+    with pytest.raises(MeasureError):
+        measure.direction_failures(33, below=31, above=36)
+    with pytest.raises(MeasureError):
+        measure.direction_failures(32, below=31, above=40)
