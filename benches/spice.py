@@ -49,15 +49,21 @@ class Corner:
         # d_cosim path to the compiled tuner is resolved here
         netlist = self.netlist.read_text()
         resolved = self.folder / "cells_resolved.spice"
-        resolved.write_text(netlist.replace("$ROOT", str(ROOT)))
+        write_once(resolved, netlist.replace("$ROOT", str(ROOT)))
         lines = [f".include {self.header}", f".include {resolved}"]
         missing = [c for c in kit_cells if f".subckt {c} " not in netlist]
         if missing:
             path = self.folder / "kit_cells.spice"
-            path.write_text(kit_subckts(missing))
+            write_once(path, kit_subckts(missing))
             lines.append(f".include {path}")
         lines += [f".include {ROOT / name}" for name in files]
         return "\n".join(lines)
+
+
+def write_once(path, text):
+    """Decks of one bench may start together, so a shared include is never rewritten in place."""
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
 
 
 def kit_subckts(names):
