@@ -21,24 +21,25 @@ def main():
         starts["test_mode_above"] = group + 4
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(starts)) as pool:
         runs = {name: pool.submit(chip.run_search, corner, name, test_code=start) for name, start in starts.items()}
-        ends = {name: run.result()[:2] for name, run in runs.items()}
+        searches = {name: run.result()[:2] for name, run in runs.items()}
 
-    code, done_us = ends["test_mode"]
+    code, done_us = searches["test_mode"]
     if code >> 2 != group >> 2:
         raise spice.SimulationError(f"test mode from {group} changed bits 5 to 2 (ended at {code})")
-    below = ends.get("test_mode_below", (None,))[0]
-    above = ends.get("test_mode_above", (None,))[0]
+    below = searches.get("test_mode_below", (None,))[0]
+    above = searches.get("test_mode_above", (None,))[0]
     failures = measure.direction_failures(group, below, above)
     for name, value in (("below", below), ("above", above)):
         if value is not None:
             print(f"code_from_{name} = {value}")
-    ends = [end for end, _ in ends.values()]
+    ends = [end for end, _ in searches.values()]
 
-    results = {c: search.bandpass_at(corner, c, f"ac_{c:02d}") for c in sorted(set(ends))}
+    fixed = (0, 32, 63)
+    results = {c: search.bandpass_at(corner, c, f"ac_{c:02d}") for c in sorted(set(ends) | set(fixed))}
     error = measure.worst([measure.fo_error_pct(results[c]["fo_hz"]) for c in (ends if failures else [code])], "max")
 
-    for fixed in (0, 32, 63):
-        print(f"fo_code{fixed}_mhz = {search.bandpass_at(corner, fixed, f'ac_code_{fixed:02d}')['fo_hz'] / 1e6:.5f}")
+    for c in fixed:
+        print(f"fo_code{c}_mhz = {results[c]['fo_hz'] / 1e6:.5f}")
     print(f"group_code = {group}")
     print(f"code = {code}")
     print(f"done_us = {done_us:.3f}")

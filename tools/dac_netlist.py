@@ -49,11 +49,11 @@ def netlist():
         lines.append(f"* level {level}")
         for index in range(TAPS >> (level + 1)):
             out = node(level, index)
-            for half, select in (("a", f"b{level}_n"), ("b", f"b{level}")):
-                source = tap(2 * index + (half == "b")) if level == 0 else node(level - 1, 2 * index + (half == "b"))
-                other = f"b{level}" if select.endswith("_n") else f"b{level}_n"
-                lines.append(f"xn{level}_{index}{half} {source} {select} {out} vss sky130_fd_pr__nfet_01v8 {SWITCH}")
-                lines.append(f"xp{level}_{index}{half} {source} {other} {out} vdd sky130_fd_pr__pfet_01v8 {SWITCH}")
+            low, high = f"b{level}_n", f"b{level}"
+            for branch, (half, n_gate, p_gate) in enumerate((("a", low, high), ("b", high, low))):
+                source = tap(2 * index + branch) if level == 0 else node(level - 1, 2 * index + branch)
+                lines.append(f"xn{level}_{index}{half} {source} {n_gate} {out} vss sky130_fd_pr__nfet_01v8 {SWITCH}")
+                lines.append(f"xp{level}_{index}{half} {source} {p_gate} {out} vdd sky130_fd_pr__pfet_01v8 {SWITCH}")
     lines += ["", ".ends", ""]
     return "\n".join(lines)
 
