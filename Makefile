@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid plots dac rtl lock test pytest signoff pending clean
+.PHONY: all setup gmid plots dac rtl layout lock crossings mismatch test pytest signoff pending clean
 
 all: gmid rtl plots
 
@@ -18,8 +18,12 @@ $(VENV)/.done: requirements.txt
 gmid: setup
 	$(PY) tools/gmid.py
 
-plots: gmid
+plots: gmid layout
 	$(PY) tools/plot_gmid.py
+	$(PY) layout/integrator.py --plot doc/plots/integrator_layout.png
+
+layout: setup
+	$(PY) layout/integrator.py
 
 dac: setup
 	$(PY) tools/dac_netlist.py
@@ -33,16 +37,31 @@ build/rtl/tuner.vvp: rtl/tuner.sv
 lock: setup rtl
 	signoff sim signoff/arbitune.toml lock --corner tt
 
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_high,sf_low,fs_high,fs_low
+CROSSING_BENCHES := vsbuf_loop cmfb_loop bias_start integrator_phase trim
+
+# outside CI: each block's shortest bench and the trim bench at the crossings of the ranges
+crossings: setup rtl layout
+	mkdir -p build/crossings
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/run \
+		2>&1 | tee build/crossings/record.txt
+
+# outside CI: the ten mismatch samples of the ac bench at the slow and fast corners
+mismatch: setup rtl layout
+	mkdir -p build/mismatch
+	set -o pipefail; signoff sim signoff/arbitune.toml ac --corner slow_cold,fast_hot --samples 10 --out build/mismatch/run \
+		2>&1 | tee build/mismatch/record.txt
+
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: setup gmid rtl
+test: setup gmid rtl layout
 	status=0; \
 	$(PY) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -1,5 +1,8 @@
 """Whole-circuit transients: supply ramp, reset release and the tuner in d_cosim."""
 
+import numpy as np
+
+import measure
 import spice
 
 CHIP_FILES = ("spice/filter.spice", "spice/core.spice", "spice/arbitune.spice")
@@ -8,6 +11,13 @@ RELEASE_US = 10.0
 CLK_PERIOD_NS = 250.0
 FULL_CYCLES = 304
 TEST_CYCLES = 144
+WAIT_CYCLES = 64
+SETTLE_CYCLES = 24
+DECIDE_CYCLES = 16
+NODES = {"hp": ("xchip.xcore.hpp", "xchip.xcore.hpn"), "bp": ("bpp", "bpn"), "lp": ("xchip.xcore.lpp", "xchip.xcore.lpn")}
+COMMON_MODE_SAVES = tuple(net for pair in NODES.values() for net in pair) + ("vcm",)
+SQUARE_WAVE_SAVES = ("xchip.xcore.filter_inp", "xchip.xcore.filter_inn", "xchip.cmp_clk",
+                     "xchip.xcore.vsq_hi", "xchip.xcore.vsq_lo")
 
 
 def logic_source(net, high, vdd):
@@ -15,7 +25,7 @@ def logic_source(net, high, vdd):
     return f"v{net}_src {net}_src 0 pwl(0 0 {RAMP_US}u {level})\nr{net} {net}_src {net} 100"
 
 
-def chip_bench(corner, stop_us, test_code=None, extra_control="", input_source=None):
+def chip_bench(corner, stop_us, test_code=None, extra_control="", input_source=None, saves=()):
     vdd = corner.vdd
     test = test_code is not None
     code_in = test_code or 0
@@ -38,6 +48,7 @@ cloadp bpp 0 0.5p
 cloadn bpn 0 0.5p
 xchip inp inn bpp bpn vcm clk rst_n test_en ci5 ci4 ci3 ci2 ci1 ci0 c5 c4 c3 c2 c1 c0 done vdd 0 arbitune
 .control
+save {" ".join(("done",) + tuple(f"c{bit}" for bit in range(6)) + tuple(saves))}
 tran 5n {stop_us}u 0 10n uic
 meas tran done_at when v(done)={vdd / 2} rise=1
 {chr(10).join(f'meas tran code{bit} find v(c{bit}) at={stop_us}u' for bit in range(6))}
@@ -47,11 +58,11 @@ meas tran done_at when v(done)={vdd / 2} rise=1
 """
 
 
-def run_search(corner, name, test_code=None, margin_us=8.0, extra_control=""):
+def run_search(corner, name, test_code=None, margin_us=8.0, extra_control="", saves=()):
     """Run a search to done and return (code, done time after reset release in us, figures)."""
     cycles = TEST_CYCLES if test_code is not None else FULL_CYCLES
     stop_us = RELEASE_US + cycles * CLK_PERIOD_NS * 1e-3 + margin_us
-    deck = chip_bench(corner, stop_us, test_code, extra_control)
+    deck = chip_bench(corner, stop_us, test_code, extra_control, saves=saves)
     figures, _ = spice.run(corner, name, deck)
     bits = spice.need(figures, *(f"code{bit}" for bit in range(6)))
     (done_at,) = spice.need(figures, "done_at")
@@ -60,3 +71,65 @@ def run_search(corner, name, test_code=None, margin_us=8.0, extra_control=""):
             raise spice.SimulationError(f"code bit {bit} sits at {level:.3f} V, not a logic level")
     code = sum(1 << bit for bit, level in enumerate(bits) if level > corner.vdd / 2)
     return code, done_at * 1e6 - RELEASE_US, figures
+
+
+def vote_windows(steps):
+    """Start and end of each step's decision phase, in us after reset release."""
+    if steps < 1:
+        raise ValueError(f"{steps} steps")
+    clock_us = CLK_PERIOD_NS * 1e-3
+    windows = []
+    for step in range(steps):
+        start = (WAIT_CYCLES + step * (SETTLE_CYCLES + DECIDE_CYCLES) + SETTLE_CYCLES) * clock_us
+        windows.append((start, start + DECIDE_CYCLES * clock_us))
+    return windows
+
+
+def common_mode_control(steps):
+    """meas lines for each node's largest common-mode distance from vcm in every vote window."""
+    lines = []
+    for node, (plus, minus) in NODES.items():
+        lines.append(f"let cm_{node} = abs((v({plus}) + v({minus}))/2 - v(vcm))")
+        for index, (start, end) in enumerate(vote_windows(steps)):
+            lines.append(f"meas tran cm_{node}_{index} max cm_{node} "
+                         f"from={RELEASE_US + start:.4f}u to={RELEASE_US + end:.4f}u")
+    return "\n".join(lines)
+
+
+def common_mode_errors(figures, steps):
+    """Largest common-mode error of each node over the vote windows, in mV."""
+    errors = {}
+    for node in NODES:
+        values = spice.need(figures, *(f"cm_{node}_{index}" for index in range(steps)))
+        errors[node] = 1e3 * max(values)
+    return errors
+
+
+SQUARE_WAVE_CONTROL = """let sq_gate = v(xchip.xcore.filter_inp) - v(xchip.xcore.filter_inn)
+let clock = v(xchip.cmp_clk)
+let vsq_step = v(xchip.xcore.vsq_hi) - v(xchip.xcore.vsq_lo)
+meas tran vsq_step_v avg vsq_step from={start}u to={end}u
+set wr_singlescale
+set wr_vecnames
+wrdata sq.txt sq_gate clock"""
+
+
+def square_wave_control():
+    """Step 2 of test mode, where the square wave has run for 18 us."""
+    start, end = vote_windows(2)[1]
+    return SQUARE_WAVE_CONTROL.format(start=RELEASE_US + start - 4, end=RELEASE_US + end)
+
+
+def square_wave_figures(corner, name, figures):
+    """vsq_hi - vsq_lo, and the delay of the square wave's fundamental at the gK gates behind cmp_clk."""
+    (step,) = spice.need(figures, "vsq_step_v")
+    table = measure.read_table(corner.folder / name / "sq.txt", ["time", "sq_gate", "clock"])
+    start = RELEASE_US * 1e-6 + (vote_windows(2)[1][0] - 4) * 1e-6
+    edges = [t for t in measure.rising_edges(table["time"], table["clock"], corner.vdd / 2) if t > start]
+    period = 4 * CLK_PERIOD_NS * 1e-9
+    for edge in edges[:2]:
+        inside = (table["time"] > edge + 0.05 * period) & (table["time"] < edge + 0.45 * period)
+        if np.mean(table["sq_gate"][inside]) > 0:
+            delay = measure.fundamental_delay(table["time"], table["sq_gate"], edge, 1 / period, 3)
+            return step, delay
+    raise measure.MeasureError("no rising square-wave edge at the gK gates after cmp_clk")

@@ -171,3 +171,44 @@ def direction_failures(group, below=None, above=None):
             raise MeasureError(f"test mode from {group + 4} left its group (ended at {above})")
         failures += bool(above & 2)
     return failures
+
+
+def rising_edges(time, value, level):
+    """Times at which value rises through level, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError("waveform is too short or misshapen")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("waveform is not finite or its time does not rise")
+    below = value < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def fundamental_delay(time, value, start, fundamental_hz, periods):
+    """Delay of a square wave's fundamental behind an ideal one that rises at start.
+
+    The ideal wave is positive for the first half period after start, so a wave of
+    the other polarity reads half a period late, and fails as too large.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if fundamental_hz <= 0 or periods < 1:
+        raise MeasureError("fundamental and period count must be positive")
+    span = periods / fundamental_hz
+    if not (time[0] <= start and start + span <= time[-1]):
+        raise MeasureError(f"waveform does not cover {span:.3g} s from {start:.3g} s")
+    harmonics(time, value, fundamental_hz, periods)
+    points = 4096 * periods
+    grid = start + span * (np.arange(points) + 0.5) / points
+    sample = np.interp(grid, time, value)
+    c1 = 2.0 / points * np.sum(sample * np.exp(-2j * math.pi * fundamental_hz * (grid - start)))
+    if abs(c1) == 0:
+        raise MeasureError("no fundamental")
+    lag = (-math.degrees(math.atan2(c1.imag, c1.real)) - 90.0 + 180.0) % 360.0 - 180.0
+    delay = lag / 360.0 / fundamental_hz
+    if abs(delay) > 0.125 / fundamental_hz:
+        raise MeasureError(f"fundamental is {1e9 * delay:.1f} ns off the edge: wrong polarity or no lock to it")
+    return delay

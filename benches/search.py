@@ -42,8 +42,6 @@ rinn inn sourcen 1k
 cloadp bpp 0 {load_f}
 cloadn bpn 0 {load_f}
 xcore inp inn bpp bpn vcm sq tune cmp_clk cmp c5 c4 c3 c2 c1 c0 vdd 0 core
-* gmin stepping never converges on the core and costs 10 s a point, so go straight to source stepping
-.options noopiter gminsteps=0
 {extra}"""
 
 
@@ -85,3 +83,18 @@ def ac_search(corner, bits=(5, 4, 3, 2, 1, 0), code=0, label="search"):
 def bandpass_at(corner, code, name, load_f=LOAD_F):
     freq, response = core_ac(corner, code, name, load_f=load_f)
     return measure.bandpass(freq, response)
+
+
+def operating_point(corner, code, name, expressions):
+    """DC values of the core at a code, inputs at vcm, as {name: value}."""
+    lines = [f"let {key} = {value}\necho \"{key} = $&{key}\"" for key, value in expressions.items()]
+    deck = core_bench(corner, code) + "\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    figures, _ = spice.run(corner, name, deck)
+    return dict(zip(expressions, spice.need(figures, *expressions)))
+
+
+COMMON_MODES = {
+    f"cm_{node}_mv": f"1000*((v({plus}) + v({minus}))/2 - v(vcm))"
+    for node, (plus, minus) in {"hp": ("xcore.hpp", "xcore.hpn"), "bp": ("bpp", "bpn"),
+                                "lp": ("xcore.lpp", "xcore.lpn")}.items()
+}

@@ -95,6 +95,10 @@ def run(corner, name, text, timeout=3600):
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if (FATAL.search(line) and "warning" not in line.lower()) or "mismatched xspice" in line.lower()]
+    # ngspice falls back to a transient from zero when gmin and source stepping both fail, and that
+    # state can hold a node railed, so such an operating point voids the run
+    if "Transient op started" in log:
+        bad.append("operating point failed: gmin and source stepping did not converge")
     if result.returncode != 0 or bad:
         detail = "\n".join(bad[:10]) or log[-2000:]
         raise SimulationError(f"{deck} failed (exit {result.returncode}):\n{detail}")

@@ -20,8 +20,12 @@ def main():
     if group <= 55:
         starts["test_mode_above"] = group + 4
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(starts)) as pool:
-        runs = {name: pool.submit(chip.run_search, corner, name, test_code=start) for name, start in starts.items()}
+        runs = {name: pool.submit(chip.run_search, corner, name, test_code=start,
+                                  extra_control=chip.square_wave_control() if name == "test_mode" else "",
+                                  saves=chip.SQUARE_WAVE_SAVES if name == "test_mode" else ())
+                for name, start in starts.items()}
         searches = {name: run.result()[:2] for name, run in runs.items()}
+    vsq_step, sq_delay = chip.square_wave_figures(corner, "test_mode", runs["test_mode"].result()[2])
 
     code, done_us = searches["test_mode"]
     if code >> 2 != group >> 2:
@@ -40,6 +44,8 @@ def main():
 
     for c in fixed:
         print(f"fo_code{c}_mhz = {results[c]['fo_hz'] / 1e6:.5f}")
+    print(f"vsq_step_mv = {1e3 * vsq_step:.2f}")
+    print(f"sq_delay_ns = {1e9 * sq_delay:.3f}")
     print(f"group_code = {group}")
     print(f"code = {code}")
     print(f"done_us = {done_us:.3f}")

@@ -3,7 +3,7 @@ vsbuf loop gain at codes 0 and 63
 vdd vdd 0 {vdd}
 
 * code bits
-* the logic is replaced by static sources behind the kit buffers that drive the dac in the chip
+* static sources behind the kit buffers that drive the dac in the chip
 vcode5 c5 0 0
 vcode4 c4 0 0
 vcode3 c3 0 0
@@ -18,8 +18,8 @@ xbuf1 c1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_1
 xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_1
 
 * tuning path
-xbias ib_cmgen ib_vsbuf ib_cmp vdd 0 bias
-xdac b5 b4 b3 b2 b1 b0 vdac vsmid vdd 0 dac
+xbias ib_cmgen ib_string ib_sink ib_vsbuf ib_cm1 ib_cm2 ib_cmp vdd 0 bias
+xdac b5 b4 b3 b2 b1 b0 vdac vsmid ib_string ib_sink vdd 0 dac
 xcmgen ib_cmgen vsmid vcm vsq_hi vsq_lo vdd 0 cmgen
 xvsbuf vdac vs ib_vsbuf vdd 0 vsbuf
 * comparator input mirror stand-in
@@ -28,16 +28,17 @@ xcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 * filter load
 * the filter sources every input pair and cascode bias device into vs, with its inputs at vcm through 1 kohm
 .include $ROOT/spice/filter.spice
+.include $ROOT/spice/cmamp.spice
 rinp vcm inp 1k
 rinn vcm inn 1k
-xfilter inp inn hpp hpn bpp bpn lpp lpn vs vcm vdd 0 filter
+xfilter inp inn hpp hpn bpp bpn lpp lpn vs vcm ib_cm1 ib_cm2 vdd 0 filter
 cbpp bpp 0 0.5p
 cbpn bpn 0 0.5p
+cw_vs vs 0 150f
 
 * loop break
-* xrfb inside vsbuf is opened by alter, lbreak closes the loop at dc and cinject drives the feedback gate,
-* so the loop gain is -v(vs)/v(fb) with the real load and operating point
-lbreak vs xvsbuf.fb 1
+* xrfb inside vsbuf is opened by alter, lbreak closes the loop at dc and cinject drives the feedback gate
+lbreak vs xvsbuf.fb 1e9
 cinject inject xvsbuf.fb 1
 vinject inject 0 dc 0 ac 1
 izout 0 vs dc 0 ac 0
@@ -49,7 +50,7 @@ op
 let supply = v(vdd)
 set supply_v = "$&supply"
 
-* closed loop, dc and output impedance
+* closed loop
 alter cinject capacitance = 1e-18
 alter vinject ac = 0
 alter izout ac = 1
@@ -60,16 +61,16 @@ foreach code 0 63
   end
   op
   let vs_error = 1000*(v(vs) - v(vdac))
-  let sink_current = 1e6*@m.xvsbuf.xmn5.msky130_fd_pr__nfet_01v8_lvt[id]
+  let sink = 1e6*@m.xvsbuf.xmn5.msky130_fd_pr__nfet_01v8_lvt[id]
+  let sink_margin = 1000*(v(vs) - @m.xvsbuf.xmn5.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   echo "vs_code{$code}_v = $&v(vs)"
-  echo "vdac_code{$code}_v = $&v(vdac)"
   echo "vs_error_code{$code}_mv = $&vs_error"
-  echo "sink_code{$code}_ua = $&sink_current"
+  echo "sink_code{$code}_ua = $&sink"
+  echo "sink_margin_code{$code}_mv = $&sink_margin"
   set vs_error_{$code} = "$&vs_error"
   ac lin 1 2meg 2meg
   let zout = mag(v(vs))
   echo "zout_2mhz_code{$code}_ohm = $&zout"
-  set zout_{$code} = "$&zout"
 end
 
 * open loop
@@ -107,13 +108,6 @@ let pm_low = $pm_0
 if $pm_63 < pm_low
   let pm_low = $pm_63
 end
-let zout_high = $zout_0
-if $zout_63 > zout_high
-  let zout_high = $zout_63
-end
-let vs_error_mv = $vs_error_63
 echo "pm_deg = $&pm_low"
-echo "zout_2mhz_ohm = $&zout_high"
-echo "vs_error_mv = $&vs_error_mv"
 .endc
 .end

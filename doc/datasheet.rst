@@ -1,16 +1,18 @@
 arbitune datasheet
 ==================
 
-arbitune is a fully differential gm-C bandpass biquad with its own start-up tuning loop, for SKY130. It is built as a KHN state-variable filter from fourteen identical OTA units and two integrating cap_mim_m3_1 pairs, and it centres itself on a 1 MHz reference derived from a 4 MHz clock.
+arbitune is a fully differential gm-C bandpass biquad with its own start-up tuning loop, for SKY130. It is built as a KHN state-variable filter from fourteen identical OTA units, two common-mode amplifiers and two integrating cap_mim_m3_1 arrays of 30 pF a side, and it centres itself on a 1 MHz reference derived from a 4 MHz clock.
 
 Operation
 ---------
 
-Every unit has a tail-less nfet_01v8_lvt input pair with its sources on the shared node vs, which vsbuf drives from a 6-bit res_high_po string DAC. Lowering vs raises every unit's overdrive and so G and f_o together, while Q and the peak gain are unit ratios and track the code. A replica of the input device in cmgen sets vcm one V_GS above the DAC's mid-code tap, so at code 32 every unit runs at the replica's current density and its G follows the constant-gm bias resistor.
+Every unit has a tail-less nfet_01v8_lvt input pair of five 0.5 um fingers a side, with its sources on the shared node vs, which vsbuf drives from a 6-bit res_high_po tap string. Lowering vs raises every unit's overdrive and so G and f_o together, while Q and the peak gain are unit ratios and track the code. A replica input finger in cmgen sets vcm one V_GS above the string's middle tap, so at code 32 every unit runs at the replica's current density and its G follows the constant-gm bias resistor R_B.
+
+The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span about 0.3 to 1.6 times the mid-code G at every corner. The bp and lp nodes each have a common-mode amplifier that compares the node with vcm and drives the triode gates under the output branches of the integrator on that node. The hp node is held by the units' own triode sense.
 
 After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
 
-In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched.
+In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. The group that code_in names must lie within two groups (eight codes) of the code that a full search reaches. At the fast corners code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
 
 Timing
 ------

@@ -16,7 +16,10 @@ The tuner never started in the first whole-circuit run
    done never rose, and ngspice warned that the co-simulator had no inputs or outputs. Cause: ngspice expands no environment variable inside a .model string, so the d_cosim path ``$ROOT/build/rtl/tuner.vvp`` did not resolve in a command bench. Fix: the command benches write a copy of the cell netlist with the path resolved, and a co-simulator port mismatch now fails the run.
 
 Operating point took 13 s a step
-   Every AC step of the search spent about 10 s in gmin stepping, which never converged on the core, before source stepping succeeded. Fix: the core decks skip straight to source stepping, which takes 3 s. The two methods were not compared on the same netlist, and a failed source stepping still fails the run.
+   Every AC step of the search spent about 10 s in gmin stepping, which never converged on the 12 pF core, before source stepping succeeded. Fix at the time: the core decks skipped straight to source stepping.
+
+A silent transient operating point
+   In the ac bench's first mismatch sample on the 30 pF core (tt, schematic and extracted integrators alike), the AC at the final code showed a first-order lowpass, with lp railed at 0.19 and 0.51 V and vcm 85 mV low. Cause: source stepping failed at that code, and ngspice then fell back to a transient from zero that left the 30 pF nodes unsettled, without an error. Dynamic gmin stepping converges on the 30 pF core in about 11 s and gives the normal state. Fix: the core decks use ngspice's own gmin-then-source sequence, and a log that shows the transient fallback voids the run.
 
 Supply current lost in the power bench
    ngspice prints an averaging measurement with its window on the same line, which the first figure parser rejected, so the bench failed with no power figure. Fix: the parser accepts trailing text after the number, with a test on such a line.
@@ -44,6 +47,30 @@ Output noise over the limit (attempt 1)
 
 Q over mismatch samples (finding, no design attempt yet)
    In the ac bench over 10 fixed-seed mismatch samples at tt (schematic), Q ranged from 2.60 to 5.35 against the specification's 2.4 to 3.6, and the peak gain from 0.80 to 1.93. An operating point of sample 3 put the bp common mode 80 mV below vcm and the lp common mode 133 mV above it, while sample 2 held every node within 12 mV. Cause: the triode common-mode sense takes only about 13 mV of each NMOS output branch's drop, so the loop corrects a current mismatch of 3% only after about 150 mV of common-mode error, and the tail-less pairs of the next stage take their G from that common mode. Proposed fix: a stronger common-mode sense, either triode devices that take a larger share of the drop or a separate common-mode amplifier, with the node common modes printed by the ac bench.
+
+Second operating point of the 30 pF filter
+   With five input fingers a side, every node of the filter settled 0.4 to 0.6 V above vcm with about 1 mA drawn, at tt code 0 and at fast_hot codes 0, 10 and 63 (dev bench of the filter with the tuning path held ideally, schematic). Cause: the NMOS cascode bias came from a vcm-fed finger, which starved the NMOS cascodes once the inputs sat high. Fix: ncas is fed by small PMOS copies of each side's pair current, so it follows the real branch current. No second state was found at four corners and five codes.
+
+hp common-mode loop at code 63
+   The hp loop had 44 degrees of phase margin at code 63. Cause: the gmr units' common-mode current closes a second, positive loop round hp whose delay is set by the NMOS mirror pole. Fix: NMOS mirror length from 2.5 to 2 um.
+
+Common-mode amplifier balanced far from vcm
+   A single long load diode in the amplifier moved its balanced output about 150 mV over the corners. Fix: the diode-side triode gates of the bp and lp units take the amplifier's reference node (senseref), and that node is a stack of thirteen l = 0.5 diodes whose threshold follows the l = 0.5 triode devices, which holds it within -14 to +83 mV of vcm.
+
+Common-mode amplifier tails at slow_cold
+   The amplifier's PMOS tails ran out of room at slow_cold, where vdd - vcm is 0.8 V against a pfet_01v8_lvt threshold near 0.68 V. Fix: wide input devices and tails in weak inversion, with the bulks on vdd.
+
+Loop-gain bench artefacts
+   Breaking every common-mode loop at once, or breaking at the amplifier output and so dropping its gate load, gave wrong margins, and a phase wrap at fast_hot code 63 read as instability. Fix: one break at a time at the amplifier inputs, the gmr inputs opened together with the hp sense, and the DC phase taken out before the margin is read.
+
+ota_core unknown to the drawn integrator
+   Once the integrator's units became ota_core instances with the amplifier's ports, signoff refused the integrator's schematic and, with the layout key, a deck that instantiates ota_core directly no longer found it. Fix: the integrator's schematic lists spice/ota.spice too, and cmfb_loop reads the unit file itself.
+
+Output noise (attempt 2)
+   C went from 12 to 30 pF a side with five input fingers a side in every unit at the first unit's densities. The dev bench of the filter with the tuning path held ideally gave 168.3, 159.0 and 180.0 uVrms from 0.5 to 2 MHz at 105 C for tt, ss at 105 C and 1.7 V, and fast_hot, with a unit noise factor xi of 8.4 to 8.5 at 1 MHz (schematic). The whole-core noise bench figures are in the datasheet.
+
+Q over mismatch samples (attempt 1)
+   A common-mode amplifier now drives the triode gates of the bp and lp output branches. Over 30 fixed-seed samples at tt and code 32 on the dev bench, Q ranged from 2.88 to 3.21 and bp and lp sat within -4.2 to +3.6 mV of vcm (1.76 mV sigma), while hp ranged from -34.8 to +27.8 mV (schematic). The ac bench's ten samples are in the datasheet.
 
 Comparator input capacitance on the bp node
    The comparator came out at 0.44 pF a side instead of the 20 fF first assumed, which put bp 0.42 pF heavier than lp and raised Q by about 2%. Fix: the extra lp capacitor is 0.69 pF, the comparator input plus the centre of the output load.
@@ -75,6 +102,21 @@ A parameter named LN
 DAC string current at slow_cold
    The string drew 39.99 uA with 0.65 um segments. Fix: segments of l = 0.59 with the top and bottom resistors scaled to match.
 
+Code span short at ss, 105 C and 1.7 V
+   With segments of about 3.3 kohm the I_B-referred step reached only about 1.36 times the mid-code G at code 63 at ss, 105 C and 1.7 V with high passives (tuning-path dev bench, schematic), against 1.55. Cause: the step over the replica overdrive is lowest there, where the pair is deepest in strong inversion. Fix: segments of about 5.3 kohm (res_high_po_0p69, l = 10), which give 1.58 to 1.77 times at code 63 over the three corners and three crossings.
+
+vsbuf pair in triode at the fast corners
+   vsbuf's gain fell near 5 and the error of vs reached 15 mV at fast_hot code 63. Cause: with the bodies on the tail, the input pair's drains sat near 0.5 V above gates at 0.18 V with a low threshold, so the pair entered triode. Fix: bodies on vdd and a wider pair. The error is now 2.5 mV or less at the three corners and three crossings.
+
+vsbuf loop-break artefact
+   A 1 H break injected current into vs below about 10 kHz. Fix: 1 GH.
+
+False phase lead from the vsbuf stand-in load
+   With 175 stand-in fingers gated directly on vcm, vs coupled through their gate capacitance into vcm, through the replica into vsmid and through the tree into vdac, which looked like a right half-plane pole. Fix: the stand-in inputs sit on a buffered copy of vcm. The real filter shows no such path.
+
+vsbuf margin at code 0
+   52 degrees at code 0 with the light 12 pF filter, from the low output pole. Fix: a 9.6 uA pull-up, a 15 kohm zero resistor and a smaller decoupling capacitor.
+
 Lock path and tuner
 -------------------
 
@@ -89,3 +131,21 @@ Comparator input capacitance through Miller
 
 StrongARM input pair loading the preamplifier
    A W 16 pair cut the preamplifier pole. Fix: W 8.
+
+Layout
+------
+
+Contact spacing
+   Stacked mcon on licon at 0.34 um pitch broke the 0.19 um mcon spacing. Fix: 0.36 um pitch for both.
+
+Wiring counted under the capacitor plates
+   Magic counts met4 over a MIM plate as wiring to the met3 bottom plate, although the top plate shields it, so full met4 covers gave about 535 fF a side on 12 pF. Fix: each column of plates is tied by a 2 um met4 strap.
+
+Mirror nodes lag in the drawn unit
+   The first placement (every NMOS, then every PMOS) made the extracted integrator lag 1.1 degrees more than its schematic at tt, almost all from wire capacitance on pmir_p and pmir_n. Fix: each side's mirrors are placed beside the input devices, nearest the input drain first, and local nets take the lowest tracks. A wider track pitch did not help.
+
+Overlapping nwells
+   Two PMOS groups met where one side's NMOS group came out empty, which broke the nwell spacing. Fix: neighbouring groups of one polarity are merged.
+
+Parallel R_z segments drawn as one
+   When R_z became two parallel segments a side, the script drew only the last one, and LVS read W = 5.73 against the schematic's merged 11.46. Fix: every segment of a side is drawn and joined.

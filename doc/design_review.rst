@@ -98,3 +98,118 @@ Second review
      - serious
      - One offset limit for integrator 2 and the comparator together, and integrator 2's offset in the model's mismatch samples.
      - open (pending ``bp_offset``). Not simulated yet.
+
+Review of the revised plan and of the first design's runs
+----------------------------------------------------------
+
+The plan was revised for noise, common mode, the tuning path and drift, and read again, and the first design's own benches were run outside CI at the crossings of the specification's ranges and at slow_cold and fast_hot for the whole search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A lower mirror share with a 100 mV sense leaves 0.38 V at 1.7 V for a PMOS copy and cascode that need 0.60 to 0.75 V at the current peaks, and a vcm-gated sense taking 100 mV saturates at 1.9 times its DC current.
+     - serious
+     - The noise margin comes from C of 30 pF (five input fingers a side) at the first unit's mirror densities, and bp and lp get a common-mode amplifier each.
+     - hd3 row and fo_trim at every corner; ac bench: ``cm_hp_mv``, ``cm_bp_mv`` and ``cm_lp_mv``. V_DS - V_DSAT at the current peaks: MARGINS_COVER
+   * - 16
+     - Five input fingers a side leave integrator 2 about 5 mV of offset at 3 sigma, which with the comparator's 2.6 mV widens the dead zone past the f_o budget at Q of 2.4.
+     - serious
+     - Integrator 2's offset and the comparator's are printed over the mismatch samples and the model draws both. The input devices of both integrators grow in area if the model's stress search misses 4%.
+     - ac bench: ``bp_offset_mv`` over the ten samples at tt. The comparator's offset over samples and the model's stress search are not built (pending ``bp_offset`` and ``model``).
+   * - 17
+     - fast_hot read Q of 3.34, and the mismatch share of 8% takes a fast_hot part to 3.61, while q_mismatch runs only at tt.
+     - serious
+     - About 20% more R_z lead, so that the corners straddle 3.0, and mismatch samples at slow_cold and fast_hot as well.
+     - q row at every corner. MISMATCH_CORNERS_COVER
+   * - 18
+     - A frozen code does not hold f_o over the specified range: a slow part trimmed at -40 C read 0.823 MHz at 105 C.
+     - serious
+     - vsmid stays on a vdd divider and only the step is I_B-referred. A temperature-compensated R_B and a drift bench follow.
+     - open (pending ``retrim``). The drift bench is not built.
+   * - 19
+     - The gate charge of the larger gK inputs closes the two square-wave levels by 8.4% at each edge with 1 pF, and the fundamental lags by 1 to 2 ns.
+     - minor
+     - 4 pF or more on vsq_hi and on vsq_lo.
+     - trim bench: ``vsq_step_mv`` and ``sq_delay_ns`` (the delay of the square wave's fundamental at the gK gates behind cmp_clk) at every corner.
+   * - 20
+     - The hp limit, the input current and the output-load share were figures for 12 pF.
+     - minor
+     - The plan gives 330 fF against 500 fF, five fingers at about 3 uA a side and 0.5%.
+     - HP_COVER
+   * - 21
+     - With a vdd-referred DAC the codes spanned 0.216 to 2.355 MHz at ff, -40 C and 1.9 V with low passives and the trim bench ended 13.2% off, and at ss, 105 C and 1.7 V with high passives the search pinned at code 63 at 0.948 MHz.
+     - serious
+     - An I_B-referred step around a vdd-referred anchor, so that codes 0 to 63 span at least 0.65 to 1.55 of the mid-code G.
+     - trim bench at every corner and at the crossings (``make crossings``, recorded in the design notes), with ``fo_err_pct``, ``direction_failures`` and f_o at codes 0, 32 and 63.
+   * - 22
+     - The node common modes settled with a time constant near 5 us, so at slow_cold the full search kept bit 4 and ended at +5.3%, two codes above test mode.
+     - serious
+     - A common-mode amplifier on each of bp and lp, and the full search on transistors at slow_cold and fast_hot.
+     - lock bench at slow_cold and fast_hot (project row lock_corners), and ``cm_bp_mv`` and ``cm_lp_mv`` over the vote windows.
+   * - 23
+     - The peak gain was 1.054 at tt, 1.133 at fast_hot and 0.80 to 1.93 over the mismatch samples.
+     - minor
+     - The common-mode amplifiers, and the peak gain held within 1 dB of unity.
+     - trim bench: ``gain`` at every corner (project row peak_gain); ac bench: ``gain`` over the samples.
+   * - 24
+     - With the middle tap anchored, vs at code 63 fell to 0.098 V at ff, 105 C and 1.7 V, where neither vsbuf's output device nor the string's sink stays saturated.
+     - serious
+     - The code-63 tap is anchored at about 0.16 V, the replica's current returns through its own I_B sink, and vsbuf sinks about 475 uA.
+     - vsbuf_loop: ``vs_code63_v``, ``vs_error_code63_mv``, ``sink_code63_ua`` and ``pm_deg`` at every corner, and at ff, 105 C and 1.7 V in the crossings run.
+   * - 25
+     - The direct triode sense cannot reach a 1 us common-mode time constant on 30 pF, and a sense small enough saturates at the current peaks.
+     - serious
+     - One common-mode amplifier each for bp and lp, driving the triode gates of that node's output branches.
+     - cmfb_loop: the phase margin, DC gain and unity-gain frequency of each amplifier's loop; lock bench: ``cm_bp_mv`` and ``cm_lp_mv``.
+   * - 26
+     - An I_B-referred step does not move G by the same ratio at every corner, because the pair moves toward weak inversion when cold.
+     - serious
+     - The span is required only at the corners that need it, and the drift bench measures the ratio term.
+     - trim bench: f_o at codes 0, 32 and 63 at every corner and crossing. The drift bench is not built (pending ``retrim``).
+   * - 27
+     - Step 2 of every search runs 10 us at code 48, about 1.2 mW, which the power budget omitted.
+     - minor
+     - The power row takes the larger of the search's average and normal operation, and the bench prints the step.
+     - power bench: ``search_mw``, ``normal_mw``, ``step2_code`` and ``step2_mw``.
+   * - 28
+     - A 650 ohm segment is mostly contact head, whose spread and missing temperature coefficient move the step by +13% and -18% against R_B.
+     - minor
+     - One copy of I_B through segments of about 3.3 kohm, heads under 15%.
+     - STEP_COVER
+   * - 29
+     - The diode-side triode gates sit on vcm while the branch current grows with the code, so a sense sized at slow_cold mid-code runs out of room at tt code 48 and at ss, 105 C and 1.7 V.
+     - serious
+     - The sense is sized at the largest I / (vcm - V_T)^2 over the corners, crossings and visited codes.
+     - TRIODE_COVER
+   * - 30
+     - At ss, 105 C and 1.7 V the PMOS output copy and cascode need 0.82 to 1.07 V against 0.82 V available at the lock code.
+     - serious
+     - The PMOS stack is designed at that crossing, at the lock code and code 63.
+     - trim bench at ss, 105 C and 1.7 V with high passives (crossings run, recorded). CROSSING_ROW_COVER
+   * - 31
+     - 2.6 kohm segments reach only 1.41 times the mid-code G at ss, 105 C and 1.7 V.
+     - minor
+     - About 3.3 kohm a segment, and the datasheet limits test mode to a code_in within two groups of the answer.
+     - trim bench: f_o at codes 0, 32 and 63 at every corner and crossing.
+   * - 32
+     - The search's step at code 48 reaches about 1.27 mW and the search averages about 1.0 mW.
+     - minor
+     - The power row is the average, and the datasheet gives the step.
+     - power bench: ``step2_mw`` beside ``search_mw`` and ``normal_mw``.
+   * - 33
+     - 33 uS on 30.7 pF is a 0.93 us time constant, and the slowest case is a low visited code at ff and -40 C.
+     - minor
+     - A loop time constant of 1 us or less at each corner's lowest visited code.
+     - cmfb_loop at code 0 at every corner, and at ff, -40 C and 1.9 V in the crossings run.
+   * - 34
+     - With the sense cut back, hp's sixteen branches leave 15 to 20 mV at the worst of ten samples, though hp's error cancels in omega_o and Q.
+     - minor
+     - hp is held within its swing's headroom, and bp and lp within 15 mV.
+     - ac bench: ``cm_hp_mv``, ``cm_bp_mv`` and ``cm_lp_mv`` over the ten samples at tt.

@@ -160,3 +160,48 @@ def test_direction_failures():
         measure.direction_failures(33, below=31, above=36)
     with pytest.raises(MeasureError):
         measure.direction_failures(32, below=31, above=40)
+
+
+def square(time, start, delay, period=1e-6, droop=0.0):
+    phase = ((time - start - delay) / period) % 1.0
+    level = np.where(phase < 0.5, 1.0, -1.0)
+    # each edge's gate charge pulls the levels together, and they recover with a time constant
+    inside = (phase % 0.5) * period
+    return level * (1 - droop * np.exp(-inside / 100e-9))
+
+
+def test_rising_edges_interpolate():
+    time = np.linspace(0, 4e-6, 4001)
+    clock = np.where(((time - 0.25e-6) % 1e-6) < 0.5e-6, 1.8, 0.0)
+    edges = measure.rising_edges(time, clock, 0.9)
+    assert len(edges) == 4
+    assert edges[0] == pytest.approx(0.25e-6, abs=1.1e-9)
+    assert np.diff(edges) == pytest.approx([1e-6] * 3, abs=2e-9)
+    with pytest.raises(MeasureError):
+        measure.rising_edges(time[::-1], clock, 0.9)
+
+
+@pytest.mark.parametrize("delay", [0.0, 3e-9, -2e-9, 20e-9])
+def test_fundamental_delay_of_a_shifted_square(delay):
+    time = np.linspace(0, 6e-6, 60001)
+    wave = square(time, 1e-6, delay)
+    assert measure.fundamental_delay(time, wave, 1e-6, 1e6, 4) == pytest.approx(delay, abs=0.2e-9)
+
+
+def test_fundamental_delay_sees_droop_that_the_edge_hides():
+    time = np.linspace(0, 6e-6, 60001)
+    sharp = measure.fundamental_delay(time, square(time, 1e-6, 0.0), 1e-6, 1e6, 4)
+    drooped = measure.fundamental_delay(time, square(time, 1e-6, 0.0, droop=0.1), 1e-6, 1e6, 4)
+    assert drooped - sharp > 1e-9
+
+
+def test_fundamental_delay_fails_on_the_wrong_polarity_or_short_wave():
+    time = np.linspace(0, 6e-6, 60001)
+    wave = square(time, 1e-6, 0.0)
+    with pytest.raises(MeasureError, match="polarity"):
+        measure.fundamental_delay(time, -wave, 1e-6, 1e6, 4)
+    with pytest.raises(MeasureError):
+        measure.fundamental_delay(time, wave, 3e-6, 1e6, 4)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fundamental_delay(time, wave, 1e-6, 1e6, 4)

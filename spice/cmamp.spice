@@ -1,0 +1,61 @@
+.subckt cmamp inp inn vcm sense senseref ib vdd vss
+
+* bias
+* ib takes four 0.6 uA copies of I_B
+xmb1 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak inversion, so the tails keep their current with 0.13 V at slow_cold
+xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmta1 taila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmta2 taila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmta3 taila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtb1 tailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtb2 tailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtb3 tailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* difference pairs
+* gm/ID 18 at 1.3 uA and 75 um2 a device for the offset. The bulks stay on vdd, because the
+* body effect then raises V_T at fast_hot, where the drains have the least room.
+xm1 senseref inp taila vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xm2 sense vcm taila vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xm3 senseref inn tailb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xm4 sense vcm tailb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* load
+* Thirteen l 0.5 segments in series make a long diode whose threshold follows the l 0.5
+* triode devices in ota_core, so senseref stays within -14 to +83 mV of vcm over the corners.
+* One long device put it 150 mV apart. senseref feeds the diode-side triode gates of the
+* node's units, so the balanced output needs no offset.
+xmx1 senseref senseref x1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx2 x1 senseref x2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx3 x2 senseref x3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx4 x3 senseref x4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx5 x4 senseref x5 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx6 x5 senseref x6 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx7 x6 senseref x7 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx8 x7 senseref x8 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx9 x8 senseref x9 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx10 x9 senseref x10 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx11 x10 senseref x11 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx12 x11 senseref x12 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmx13 x12 senseref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy1 sense senseref y1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy2 y1 senseref y2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy3 y2 senseref y3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy4 y3 senseref y4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy5 y4 senseref y5 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy6 y5 senseref y6 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy7 y6 senseref y7 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy8 y7 senseref y8 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy9 y8 senseref y9 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy10 y9 senseref y10 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy11 y10 senseref y11 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy12 y11 senseref y12 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmy13 y12 senseref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* gain
+* 1.35 Mohm sets a gain near 28 and keeps the output pole at 4 to 7 MHz, above the loop's
+* unity gain at code 63; with no current at balance it adds no offset
+xr sense senseref vss sky130_fd_pr__res_high_po_0p35 l=1350
+.ends

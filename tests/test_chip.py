@@ -1,0 +1,54 @@
+import pytest
+
+import chip
+import spice
+
+
+def test_vote_windows_follow_the_tuner_schedule():
+    windows = chip.vote_windows(6)
+    assert windows[0] == pytest.approx((22.0, 26.0))
+    assert windows[1] == pytest.approx((32.0, 36.0))
+    assert windows[-1][1] == pytest.approx(chip.FULL_CYCLES * chip.CLK_PERIOD_NS * 1e-3)
+    assert chip.vote_windows(2)[-1][1] == pytest.approx(chip.TEST_CYCLES * chip.CLK_PERIOD_NS * 1e-3)
+    with pytest.raises(ValueError):
+        chip.vote_windows(0)
+
+
+def test_common_mode_errors_take_the_largest_window_in_millivolts():
+    figures = {f"cm_{node}_{index}": 0.001 * (index + 1) for node in chip.NODES for index in range(2)}
+    figures["cm_bp_0"] = 0.009
+    figures["cm_lp_1"] = 0.0005
+    errors = chip.common_mode_errors(figures, 2)
+    assert errors["bp"] == pytest.approx(9.0)
+    assert errors["lp"] == pytest.approx(1.0)
+    assert errors["hp"] == pytest.approx(2.0)
+
+
+def test_common_mode_errors_fail_on_a_missing_window():
+    figures = {f"cm_{node}_0": 0.001 for node in chip.NODES}
+    with pytest.raises(spice.SimulationError, match="missing figures: cm_hp_1"):
+        chip.common_mode_errors(figures, 2)
+
+
+def test_common_mode_control_measures_every_node_and_window():
+    text = chip.common_mode_control(6)
+    assert text.count("meas tran") == 3 * 6
+    assert "from=32.0000u to=36.0000u" in text
+    assert "v(bpp) + v(bpn)" in text
+
+
+def test_a_transient_operating_point_voids_the_run(tmp_path, monkeypatch):
+    class Corner:
+        folder = tmp_path
+
+    class Result:
+        returncode = 0
+        stdout = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nx = 1\n"
+        stderr = ""
+
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result())
+    with pytest.raises(spice.SimulationError, match="operating point failed"):
+        spice.run(Corner(), "deck", "title\n.end\n")
+    Result.stdout = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nx = 1\n"
+    figures, _ = spice.run(Corner(), "deck", "title\n.end\n")
+    assert figures == {"x": 1.0}
