@@ -10,7 +10,7 @@ xtie1 0 0 0 supply supply b1 sky130_fd_sc_hd__buf_1
 xtie0 0 0 0 supply supply b0 sky130_fd_sc_hd__buf_1
 xbias ib_cmgen ib_string ib_sink ib_vsbuf ib_cm1 ib_cm2 ib_cmp supply 0 bias
 xdac b5 b4 b3 b2 b1 b0 vdac vsmid ib_string ib_sink supply 0 dac
-xcmgen ammeter_cmgen vsmid vcm vsq_hi vsq_lo supply 0 cmgen
+xcmgen ammeter_cmgen vsmid vcm vsq_hi vsq_lo vs supply 0 cmgen
 xvsbuf vdac vs ammeter_vsbuf supply 0 vsbuf
 * comparator and common-mode amplifier input diodes
 xcmp ammeter_cmp ammeter_cmp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

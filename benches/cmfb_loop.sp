@@ -1,4 +1,4 @@
-common-mode loops of the hp node and of the bp and lp amplifiers at codes 0 and 63
+common-mode loops of the hp node and of the bp and lp amplifiers at codes 8, 16 and 63
 
 .include $ROOT/spice/filter.spice
 * ota_core is not a listed cell, so the unit file is read here
@@ -65,7 +65,7 @@ cpinn bpn 0 0.69p
 .control
 setplot const
 let pm_deg = 360
-foreach code 0 63
+foreach code 8 16 63
   alterparam code=$code
   reset
   op

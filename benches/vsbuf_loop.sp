@@ -20,7 +20,7 @@ xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_1
 * tuning path
 xbias ib_cmgen ib_string ib_sink ib_vsbuf ib_cm1 ib_cm2 ib_cmp vdd 0 bias
 xdac b5 b4 b3 b2 b1 b0 vdac vsmid ib_string ib_sink vdd 0 dac
-xcmgen ib_cmgen vsmid vcm vsq_hi vsq_lo vdd 0 cmgen
+xcmgen ib_cmgen vsmid vcm vsq_hi vsq_lo vs vdd 0 cmgen
 xvsbuf vdac vs ib_vsbuf vdd 0 vsbuf
 * comparator input mirror stand-in
 xcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

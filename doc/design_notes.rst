@@ -117,6 +117,9 @@ False phase lead from the vsbuf stand-in load
 vsbuf margin at code 0
    52 degrees at code 0 with the light 12 pF filter, from the low output pole. Fix: a 9.6 uA pull-up, a 15 kohm zero resistor and a smaller decoupling capacitor.
 
+vcm too slow after power-up at slow_cold
+   In the trim bench at slow_cold (extracted integrators), test mode from the group above the answer kept bit 1 at code 50, about 8% above 1 MHz, so direction_failures read 1 and fo_trim was judged at 9.6%. A transient of that run showed vcm still at 0.60 V 10 us after reset release and 0.86 V at 20 us, against 0.92 V final, with bp and lp several hundred millivolts below it until about 22 and 26 us after release, so the first votes saw a filter that was not yet a bandpass. Cause: vcm, vsq_hi and vsq_lo hold about 10 pF of decoupling, and at power-up the cmgen copy of I_B (0.42 uA at slow_cold) charges them alone, about 25 us. Fix: a follower in cmgen charges vsq_hi from vdd until vcm comes within about 0.2 V of its final level above vs, where a wide sense device gated by vcm turns the follower off.
+
 Lock path and tuner
 -------------------
 

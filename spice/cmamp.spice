@@ -55,7 +55,9 @@ xmy12 y11 senseref y12 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=
 xmy13 y12 senseref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * gain
-* 1.35 Mohm sets a gain near 28 and keeps the output pole at 4 to 7 MHz, above the loop's
-* unity gain at code 63; with no current at balance it adds no offset
-xr sense senseref vss sky130_fd_pr__res_high_po_0p35 l=1350
+* 520 kohm sets a gain near 11. The loop's crossover grows about as the square of the branch
+* current, to 3.3 MHz at code 63 with 1.35 Mohm, which left 25 degrees at slow_cold; here the
+* margin is 49 degrees or more at code 63, and the time constant at code 16 is 1.2 to 1.7 us.
+* With no current at balance the resistor adds no offset.
+xr sense senseref vss sky130_fd_pr__res_high_po_0p35 l=520
 .ends

@@ -3,7 +3,7 @@
 * reference and tuning path
 xbias ib_cmgen ib_string ib_sink ib_vsbuf ib_cm1 ib_cm2 ib_cmp vdd vss bias
 xdac c5 c4 c3 c2 c1 c0 vdac vsmid ib_string ib_sink vdd vss dac
-xcmgen ib_cmgen vsmid vcm vsq_hi vsq_lo vdd vss cmgen
+xcmgen ib_cmgen vsmid vcm vsq_hi vsq_lo vs vdd vss cmgen
 xvsbuf vdac vs ib_vsbuf vdd vss vsbuf
 
 * signal path
