@@ -34,7 +34,7 @@ build/rtl/tuner.vvp: rtl/tuner.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-lock: setup rtl
+lock: setup rtl layout
 	signoff sim signoff/arbitune.toml lock --corner tt
 
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_high,sf_low,fs_high,fs_low

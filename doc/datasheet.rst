@@ -134,6 +134,33 @@ The figures are from the sign-off run quoted in the README, on the schematic wit
 
 The full search on transistors at tt ends at code 35 with f_o 1.011 MHz (1.14% high) and raises done 75.9 us after reset release. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
 
+Layout
+------
+
+One integrator (three units, R_z and the MIM arrays) is drawn by layout/integrator.py, a gdstk script, and written to build/gds/integrator.gds by ``make layout``. The units sit in three rows with each side's five input fingers interdigitated, and the forty 1.5 pF plates form an array whose two sides alternate by column in the pattern A B B A, so that both sides share one centroid. Every port is labelled on metal 3 in the top cell.
+
+.. image:: plots/integrator_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - size
+     - 400.7 by 185.6 um (74,382 um2)
+   * - Magic and KLayout DRC
+     - no errors (antenna and density rules not run)
+   * - netgen LVS
+     - match
+   * - extracted wiring capacitance
+     - 1,327 fF in all, most of it on vss and vdd
+   * - unity-gain frequency with its common-mode amplifier, tuning path held at mid-code
+     - 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot
+   * - excess phase at 1 MHz in the same bench
+     - +0.13, +0.42 and -0.12 degrees
+
+These figures come from ``signoff run signoff/integrator.toml`` on the extracted layout. Both integrators of the filter are simulated from that extraction in every bench of signoff/arbitune.toml.
+
 Limitations
 -----------
 

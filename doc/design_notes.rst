@@ -72,6 +72,9 @@ Output noise (attempt 2)
 Q over mismatch samples (attempt 1)
    A common-mode amplifier now drives the triode gates of the bp and lp output branches. Over 30 fixed-seed samples at tt and code 32 on the dev bench, Q ranged from 2.88 to 3.21 and bp and lp sat within -4.2 to +3.6 mV of vcm (1.76 mV sigma), while hp ranged from -34.8 to +27.8 mV (schematic). The ac bench's ten samples are in the datasheet.
 
+Common-mode amplifier margin at code 63
+   With the I_B-referred string the branch current at code 63 is about 2.7 times that at code 32, and the bp and lp loops' crossover grows about as its square, to 3.3 MHz at code 63. With the amplifier's 1.35 Mohm load the phase margin there was 32, 25 and 37 degrees at tt, slow_cold and fast_hot and 30 to 42 degrees at the sf and fs crossings (cmfb_loop, schematic). Fix: 520 kohm, a gain near 11, which gives 57, 49 and 60 degrees at code 63 (cmfb_loop at codes 8, 16 and 63, schematic). The time constant at code 16, the lowest code that a search visits at the fast corners, is then 1.21 to 1.72 us for bp and 0.80 to 1.03 us for lp, and 3.5 to 5.2 us at code 8, against the plan's 1 us.
+
 Comparator input capacitance on the bp node
    The comparator came out at 0.44 pF a side instead of the 20 fF first assumed, which put bp 0.42 pF heavier than lp and raised Q by about 2%. Fix: the extra lp capacitor is 0.69 pF, the comparator input plus the centre of the output load.
 
@@ -134,6 +137,33 @@ Comparator input capacitance through Miller
 
 StrongARM input pair loading the preamplifier
    A W 16 pair cut the preamplifier pole. Fix: W 8.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench and the trim bench through benches/crossings.toml at ss, 105 C and 1.7 V with high passives (ss_hot), ff, -40 C and 1.9 V with low passives (ff_cold), ff, 105 C and 1.7 V with low passives (ff_hot_low), and sf and fs at 1.8 V and 27 C with the passives high and low. It was run in parts on the schematic with the integrator extracted, and these are its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - result
+   * - vsbuf_loop
+     - phase margin 74.75 to 80.07 degrees at all seven crossings, vs at code 63 from 0.162 to 0.176 V, DC error of vs within 3.0 mV
+   * - bias_start
+     - iref_ratio 1.000 at all seven
+   * - integrator_phase
+     - excess phase -0.16 to +0.39 degrees; sf_high (+0.39) lies outside the stretch row's 0.35
+   * - cmfb_loop, 1.35 Mohm amplifier load
+     - 30.6 to 41.6 degrees at every crossing, a miss of the 45 degree row. Mended by the 520 kohm load (design note above)
+   * - cmfb_loop, 520 kohm
+     - 53.3 to 63.2 degrees at all seven; bp time constant at code 16 from 0.89 (fs_low) to 2.43 us (sf_high)
+   * - trim, ss_hot (1.35 Mohm amplifier load)
+     - code 59 (group 56), f_o 1.0231 MHz (2.31%), Q 2.82, peak gain 0.93, no direction failure; f_o at codes 0, 32 and 63 is 0.237, 0.698 and 1.059 MHz, so the lock sits four codes inside the top of the range
+   * - trim, ff_cold (1.35 Mohm amplifier load)
+     - code 20, f_o 0.9754 MHz (2.46%), Q 3.34, peak gain 1.118 against the 1.122 of the peak_gain row, no direction failure; code 63 is at 2.385 MHz
+
+The trim bench was not run at ff_hot_low or at the sf and fs crossings, and not with the 520 kohm amplifier load at any crossing, so the pending item crossings stays for those.
 
 Layout
 ------

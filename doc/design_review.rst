@@ -19,22 +19,22 @@ First review
      - With vcm 50 mV above the replica's diode, units ran 1.56 times the replica density at mid-code, and at fast_hot the search pinned at code 0 with about +8% error.
      - serious
      - The replica's gate is on vcm and its drain is vsq_lo, with vsq_hi and vsq_lo symmetric about vcm. The lock must fall 3 LSB inside either end of the code range.
-     - trim bench: ``fo_code0_mhz`` and ``fo_code63_mhz`` at every corner, and the fo_trim row at fast_hot. The unit-to-replica density at code 32 is not printed yet (pending ``density``).
+     - trim bench: ``fo_code0_mhz`` and ``fo_code63_mhz`` at every corner, and the fo_trim row at fast_hot. margins bench: ``density_code32`` at every corner (project row replica_density, 0.95 to 1.05).
    * - 2
      - The noise budget counted one OTA where the filter has fourteen units, so the 10 pF design gave 205 to 218 uVrms against 200.
      - serious
      - C is 12 pF a side with G at 37.7 uS, and the mirrors run at 0.45 or less of the input gm.
-     - noise bench: the noise row at every corner at 105 C. The unit noise factor xi is not printed by a committed bench yet (pending ``xi``).
+     - noise bench: the noise row at every corner at 105 C. noise bench: ``xi`` and ``unit_g_us`` of one unit at 1 MHz and 105 C.
    * - 3
      - pfet_01v8 mirrors need about 1.3 V of source-gate voltage at slow_cold, which leaves the input devices in triode at 1.7 V.
      - serious
      - The OTA mirrors and the vsbuf input pair are pfet_01v8_lvt.
-     - vsbuf_loop at slow_cold; the lock and trim benches fail if the filter does not work there. The V_DS - V_DSAT margins are not printed by a committed bench yet (pending ``margins``).
+     - vsbuf_loop at slow_cold; the lock and trim benches fail if the filter does not work there. margins bench: the smallest V_DS - V_DSAT of every input and mirror device at codes 0, 32 and 63 (pending ``margins`` for the misses).
    * - 4
      - At slow_cold the square-wave step falls to about 70 mV and the undecoupled vsq nodes delay sq by 4 to 6 ns, so the f_o error reached 4.1 to 4.4% at low Q.
      - serious
      - 1 pF or more of MIM on vsq_hi and vsq_lo, a step of at least 100 mV at slow_cold, comparator offset within 2.6 mV at 3 sigma and 3 ns of skew including the sq path.
-     - the fo_trim row at every corner. vsq_hi - vsq_lo, the sq-to-cmp_clk delay and the model's search at Q of 2.4 and 3.6 are not printed yet (pending ``vsq_step``, ``model``).
+     - the fo_trim row at every corner. trim bench: ``vsq_step_mv`` and ``sq_delay_ns``. The model's search at Q of 2.4 and 3.6 is not built (pending ``model``).
    * - 5
      - The output load and comparator input sit on the bp node and move Q by +2.5%, and the hp-node limit of 85 fF could not be met, so the Q shares summed past 20%.
      - serious
@@ -87,7 +87,7 @@ Second review
      - The square wave follows the replica overdrive and reaches about 196 mV at fast_hot, where gain compression moves the lock point by up to 3%.
      - serious
      - Hold the step near 100 mV at every corner and add compression to the budget and the model.
-     - open (pending ``vsq_step``). The step measured 102, 136 and 179 mV at slow_cold, tt and fast_hot in the tuning-path testbench, and the compression itself was not simulated.
+     - open. The trim bench prints the step (``vsq_step_mv``), which still grows with the replica overdrive because the architecture keeps it as the replica current through fixed arms. Its compression is in no budget or model yet (pending ``model``).
    * - 13
      - With the code frozen after a search at -40 C, warming to 105 C leaves f_o about 8% low, and no bench trims at one temperature and measures at another.
      - serious
@@ -97,7 +97,7 @@ Second review
      - The filter's own offset at bp adds to the comparator's and widens the dead zone to 0.9 to 1.6%, against 0.43% budgeted.
      - serious
      - One offset limit for integrator 2 and the comparator together, and integrator 2's offset in the model's mismatch samples.
-     - open (pending ``bp_offset``). Not simulated yet.
+     - open (pending ``bp_offset``). ac bench: integrator 2's offset ``bp_offset_mv`` over the ten samples. The comparator's offset over samples is not printed and no common limit is set.
 
 Review of the revised plan and of the first design's runs
 ----------------------------------------------------------
@@ -117,7 +117,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - A lower mirror share with a 100 mV sense leaves 0.38 V at 1.7 V for a PMOS copy and cascode that need 0.60 to 0.75 V at the current peaks, and a vcm-gated sense taking 100 mV saturates at 1.9 times its DC current.
      - serious
      - The noise margin comes from C of 30 pF (five input fingers a side) at the first unit's mirror densities, and bp and lp get a common-mode amplifier each.
-     - hd3 row and fo_trim at every corner; ac bench: ``cm_hp_mv``, ``cm_bp_mv`` and ``cm_lp_mv``. V_DS - V_DSAT at the current peaks: MARGINS_COVER
+     - hd3 row and fo_trim at every corner; ac bench: ``cm_hp_mv``, ``cm_bp_mv`` and ``cm_lp_mv``. margins bench: ``margin_peak_mv`` at the current peaks of the 200 mVpp sine and ``margin_code0_mv`` to ``margin_code63_mv`` at DC, at every corner (stretch row saturation_margin). Open: the peaks read below zero at every corner and fast_hot's gmr cascode is in triode at DC (pending ``margins``), and the lock transient's peaks are not printed.
    * - 16
      - Five input fingers a side leave integrator 2 about 5 mV of offset at 3 sigma, which with the comparator's 2.6 mV widens the dead zone past the f_o budget at Q of 2.4.
      - serious
@@ -127,7 +127,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - fast_hot read Q of 3.34, and the mismatch share of 8% takes a fast_hot part to 3.61, while q_mismatch runs only at tt.
      - serious
      - About 20% more R_z lead, so that the corners straddle 3.0, and mismatch samples at slow_cold and fast_hot as well.
-     - q row at every corner. MISMATCH_CORNERS_COVER
+     - q row at every corner. Ten samples at slow_cold and fast_hot are a make target (``make mismatch``) that was not run for this design (pending ``q_mismatch_corners``).
    * - 18
      - A frozen code does not hold f_o over the specified range: a slow part trimmed at -40 C read 0.823 MHz at 105 C.
      - serious
@@ -142,7 +142,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - The hp limit, the input current and the output-load share were figures for 12 pF.
      - minor
      - The plan gives 330 fF against 500 fF, five fingers at about 3 uA a side and 0.5%.
-     - HP_COVER
+     - ac bench: ``cm_hp_mv``. The hp node capacitance itself is not printed by a committed bench.
    * - 21
      - With a vdd-referred DAC the codes spanned 0.216 to 2.355 MHz at ff, -40 C and 1.9 V with low passives and the trim bench ended 13.2% off, and at ss, 105 C and 1.7 V with high passives the search pinned at code 63 at 0.948 MHz.
      - serious
@@ -182,17 +182,17 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - A 650 ohm segment is mostly contact head, whose spread and missing temperature coefficient move the step by +13% and -18% against R_B.
      - minor
      - One copy of I_B through segments of about 3.3 kohm, heads under 15%.
-     - STEP_COVER
+     - the segments are about 5.3 kohm (res_high_po_0p69, l = 10), heads about 8%, because 3.3 kohm missed the span at ss, 105 C and 1.7 V. trim bench: f_o at codes 0, 32 and 63 at every corner. The step I_B R_s is not printed by a committed bench.
    * - 29
      - The diode-side triode gates sit on vcm while the branch current grows with the code, so a sense sized at slow_cold mid-code runs out of room at tt code 48 and at ss, 105 C and 1.7 V.
      - serious
      - The sense is sized at the largest I / (vcm - V_T)^2 over the corners, crossings and visited codes.
-     - TRIODE_COVER
+     - margins bench: ``triode_code0`` to ``triode_code63`` and ``triode_peak`` (V_DS / (V_GS - V_T) of every triode sense device) at every corner. The diode-side triode gates of the bp and lp units take the amplifier's reference node, which sits -14 to +83 mV from vcm rather than 0.3 V above it.
    * - 30
      - At ss, 105 C and 1.7 V the PMOS output copy and cascode need 0.82 to 1.07 V against 0.82 V available at the lock code.
      - serious
      - The PMOS stack is designed at that crossing, at the lock code and code 63.
-     - trim bench at ss, 105 C and 1.7 V with high passives (crossings run, recorded). CROSSING_ROW_COVER
+     - trim bench at ss, 105 C and 1.7 V with high passives (crossings run, recorded in the design notes: code 59, 2.31%). It is not kept as a row of the sign-off configuration, to hold CI time.
    * - 31
      - 2.6 kohm segments reach only 1.41 times the mid-code G at ss, 105 C and 1.7 V.
      - minor
