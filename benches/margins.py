@@ -21,9 +21,6 @@ CODES = (0, 32, 63)
 KINDS = (("xmi", "input"), ("xmbr", "input"), ("xmp", "mirror"), ("xmn", "mirror"), ("xmt", "triode"))
 SATURATION = ("vds", "vdsat")
 TRIODE = ("vds", "vgs", "vth")
-AMPLITUDE = 0.05
-SETTLE_PERIODS = 16
-MEASURE_PERIODS = 4
 
 DEVICE_LINE = re.compile(r"^@m\.(?P<path>[a-z0-9_.]+)\.m(?P<model>sky130_fd_pr__[a-z0-9_]+)\[(?P<quantity>[a-z0-9_]+)\]"
                          r"\s*=\s*(?P<value>\S+)\s*$")
@@ -300,19 +297,10 @@ def dc_point(corner, code, devices):
 def peak_point(corner, devices):
     code, _ = search.ac_search(corner, label="search")
     fo = search.bandpass_at(corner, code, "ac")["fo_hz"]
-    sources = (f"vsourcep sourcep vcm sin(0 {AMPLITUDE} {fo})\n"
-               f"vsourcen sourcen vcm sin(0 {-AMPLITUDE} {fo})")
     period = 1 / fo
-    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
-    save, measures, keys = peak_control(devices, stop - MEASURE_PERIODS * period, stop)
-    deck = search.core_bench(corner, code, sources=sources) + f"""
-.control
-{save}
-tran {period / 400} {stop} 0 {period / 200}
-{measures}
-.endc
-.end
-"""
+    stop = (search.SINE_SETTLE_PERIODS + search.SINE_MEASURE_PERIODS) * period
+    save, measures, keys = peak_control(devices, stop - search.SINE_MEASURE_PERIODS * period, stop)
+    deck, _ = search.sine_deck(corner, code, fo, before=save, after=measures)
     figures, _ = spice.run(corner, "sine", deck)
     return code, fo, peak_results(figures, devices, keys)
 

@@ -98,3 +98,26 @@ COMMON_MODES = {
     for node, (plus, minus) in {"hp": ("xcore.hpp", "xcore.hpn"), "bp": ("bpp", "bpn"),
                                 "lp": ("xcore.lpp", "xcore.lpn")}.items()
 }
+
+
+SINE_AMPLITUDE = 0.05
+SINE_SETTLE_PERIODS = 16
+SINE_MEASURE_PERIODS = 4
+
+
+def sine_deck(corner, code, fo, before="", after=""):
+    """The core at a frozen code under a 200 mVpp differential sine at fo; returns the deck and its stop time."""
+    # each side swings 50 mV peak, so the differential input is 200 mVpp
+    sources = (f"vsourcep sourcep vcm sin(0 {SINE_AMPLITUDE} {fo})\n"
+               f"vsourcen sourcen vcm sin(0 {-SINE_AMPLITUDE} {fo})")
+    period = 1 / fo
+    stop = (SINE_SETTLE_PERIODS + SINE_MEASURE_PERIODS) * period
+    deck = core_bench(corner, code, sources=sources) + f"""
+.control
+{before}
+tran {period / 400} {stop} 0 {period / 200}
+{after}
+.endc
+.end
+"""
+    return deck, stop
