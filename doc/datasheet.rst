@@ -8,7 +8,7 @@ Operation
 
 Every unit has a tail-less nfet_01v8_lvt input pair of five 0.5 um fingers a side, with its sources on the shared node vs, which vsbuf drives from a 6-bit res_high_po tap string. Lowering vs raises every unit's overdrive and so G and f_o together, while Q and the peak gain are unit ratios and track the code. A replica input finger in cmgen sets vcm one V_GS above the string's middle tap, so at code 32 every unit runs at the replica's current density and its G follows the constant-gm bias resistor R_B.
 
-The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span about 0.3 to 1.6 times the mid-code G at every corner. The bp and lp nodes each have a common-mode amplifier that compares the node with vcm and drives the triode gates under the output branches of the integrator on that node. The hp node is held by the units' own triode sense.
+The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span from about 0.3 times the mid-code G to 1.6 to 1.8 times it at every corner and crossing (tuning-path testbench, schematic). The bp and lp nodes each have a common-mode amplifier that compares the node with vcm and drives the triode gates under the output branches of the integrator on that node. The hp node is held by the units' own triode sense.
 
 After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
 
@@ -76,7 +76,7 @@ Ports
 Characteristics
 ---------------
 
-The figures are from the sign-off run quoted in the README, on the schematic with the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
+The figures are from the sign-off run quoted in the README: transistors on the schematic, both integrators from the extracted layout (capacitance only), and the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -87,52 +87,79 @@ The figures are from the sign-off run quoted in the README, on the schematic wit
      - fast_hot
      - limit
    * - f_o before trim, code 32 (MHz)
-     - 0.959
-     - 0.747
-     - 1.216
+     - 0.961
+     - 0.758
+     - 1.220
      -
    * - f_o at codes 0 and 63 (MHz)
-     - 0.375, 1.465
-     - 0.143, 1.319
-     - 0.664, 1.648
+     - 0.296, 1.577
+     - 0.217, 1.331
+     - 0.394, 1.857
      -
    * - f_o error after test-mode trim (%)
-     - 1.14
-     - 1.60
-     - 0.63
+     - 0.27
+     - 0.27
+     - 0.43
      - 4
    * - code after trim
-     - 35
-     - 46
-     - 19
+     - 34
+     - 45
+     - 23
      -
+   * - f_o error after the full search (%)
+     - 0.27 (code 34)
+     - 0.27 (code 45)
+     - 2.14 (code 24)
+     - 4
    * - Q at the trimmed code
-     - 3.12
-     - 2.99
-     - 3.34
+     - 3.07
+     - 2.90
+     - 3.32
      - 2.4 to 3.6
    * - peak gain at the trimmed code
-     - 1.05
-     - 1.00
-     - 1.13
-     -
+     - 1.025
+     - 0.963
+     - 1.108
+     - 0.891 to 1.122 (1 dB)
    * - HD3, 200 mVpp differential at f_o (dBc)
-     - -69.8
-     - -60.0
-     - -63.7
+     - -69.6
+     - -59.3
+     - -66.6
      - -36
    * - output noise, 0.5 to 2 MHz at 105 C (uVrms)
-     - 259.6
-     - 234.6
-     - 284.5
+     - 165.9
+     - 154.3
+     - 180.2
      - 200
-   * - supply power at 1.8 V (mW)
-     - 0.471
+   * - unit noise factor xi at 1 MHz, 105 C
+     - 8.65
+     - 9.20
+     - 8.45
+     -
+   * - vsq_hi - vsq_lo (mV)
+     - 139
+     - 104
+     - 182
+     -
+   * - delay of the square wave's fundamental at the gK gates behind cmp_clk (ns)
+     - 1.40
+     - 1.33
+     - 1.55
+     -
+   * - unit-to-replica current density at code 32
+     - 1.017
+     - 0.989
+     - 1.034
+     - 0.95 to 1.05
+   * - supply power at 1.8 V, larger of search and normal operation (mW)
+     - 0.825 (search), 0.736 (normal)
      -
      -
      - 1.2
 
-The full search on transistors at tt ends at code 35 with f_o 1.011 MHz (1.14% high) and raises done 75.9 us after reset release. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+Over ten fixed-seed mismatch samples at tt, Q ranges from 2.93 to 3.31, the peak gain from 0.987 to 1.049, bp and lp stay within 5.7 mV of vcm, hp within 50 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.5 to +4.5 mV. The search's power is the average over reset release to done, and step 2 (code 48 at tt) draws 1.098 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+
+The crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V with low passives) trim to 2.31% and 2.46% (crossings run with the common-mode amplifier's earlier 1.35 Mohm load, extracted integrators), with Q of 2.82 and 3.34 and a peak gain of 0.93 and 1.118. Code 63 reaches only 1.059 MHz at the first of them, four codes above its lock, and 2.385 MHz at the second.
 
 Layout
 ------
@@ -166,7 +193,8 @@ Limitations
 
 The following are open and listed in signoff/pending:
 
-- Q over mismatch samples at tt ranges from 2.60 to 5.35, because unit mismatch moves the common mode of the filter's nodes and the tail-less pairs take their G from it.
-- Output noise exceeds 200 uVrms at every corner.
-- With the code frozen, f_o moves by up to 18% when the temperature changes after the search, so the search must be repeated by an rst_n pulse after a large temperature change. The rule for when is not yet set.
-- The integrator is not yet drawn, so no figure here is from an extracted layout.
+- With the code frozen, f_o drifts with temperature and supply after the search, so the search must be repeated by an rst_n pulse after a large change. The largest change allowed is not yet set, because the drift bench is not built for this design.
+- Integrator 2's DC offset at bp is about 4.3 mV at one sigma, three times what the lock's dead zone allows together with the comparator.
+- At fast_hot one PMOS cascode of the hp load units is in triode at DC, and at the current peaks of a 200 mVpp input some mirror devices leave saturation at every corner. HD3 stays within its limit.
+- The bp common-mode loop's time constant at the lowest codes that a search visits at the fast corners is 1.2 to 1.7 us rather than 1 us.
+- The Python model, the tuner's own bench, its reset test and its flow are not built yet.

@@ -67,10 +67,10 @@ ota_core unknown to the drawn integrator
    Once the integrator's units became ota_core instances with the amplifier's ports, signoff refused the integrator's schematic and, with the layout key, a deck that instantiates ota_core directly no longer found it. Fix: the integrator's schematic lists spice/ota.spice too, and cmfb_loop reads the unit file itself.
 
 Output noise (attempt 2)
-   C went from 12 to 30 pF a side with five input fingers a side in every unit at the first unit's densities. The dev bench of the filter with the tuning path held ideally gave 168.3, 159.0 and 180.0 uVrms from 0.5 to 2 MHz at 105 C for tt, ss at 105 C and 1.7 V, and fast_hot, with a unit noise factor xi of 8.4 to 8.5 at 1 MHz (schematic). The whole-core noise bench figures are in the datasheet.
+   C went from 12 to 30 pF a side with five input fingers a side in every unit at the first unit's densities. The dev bench of the filter with the tuning path held ideally gave 168.3, 159.0 and 180.0 uVrms from 0.5 to 2 MHz at 105 C for tt, ss at 105 C and 1.7 V, and fast_hot, with a unit noise factor xi of 8.4 to 8.5 at 1 MHz (schematic). The noise bench on the whole core with extracted integrators then read 165.9, 154.3 and 180.2 uVrms at tt, slow_cold and fast_hot at 105 C (.ci/run on a fresh clone), which meets the specification's 200 uVrms.
 
 Q over mismatch samples (attempt 1)
-   A common-mode amplifier now drives the triode gates of the bp and lp output branches. Over 30 fixed-seed samples at tt and code 32 on the dev bench, Q ranged from 2.88 to 3.21 and bp and lp sat within -4.2 to +3.6 mV of vcm (1.76 mV sigma), while hp ranged from -34.8 to +27.8 mV (schematic). The ac bench's ten samples are in the datasheet.
+   A common-mode amplifier now drives the triode gates of the bp and lp output branches. Over 30 fixed-seed samples at tt and code 32 on the dev bench, Q ranged from 2.88 to 3.21 and bp and lp sat within -4.2 to +3.6 mV of vcm (1.76 mV sigma), while hp ranged from -34.8 to +27.8 mV (schematic). The ac bench's ten samples on the whole core with extracted integrators then gave Q from 2.93 to 3.31, with bp and lp within 5.7 mV of vcm (.ci/run on a fresh clone), which meets the specification's 2.4 to 3.6.
 
 Common-mode amplifier margin at code 63
    With the I_B-referred string the branch current at code 63 is about 2.7 times that at code 32, and the bp and lp loops' crossover grows about as its square, to 3.3 MHz at code 63. With the amplifier's 1.35 Mohm load the phase margin there was 32, 25 and 37 degrees at tt, slow_cold and fast_hot and 30 to 42 degrees at the sf and fs crossings (cmfb_loop, schematic). Fix: 520 kohm, a gain near 11, which gives 57, 49 and 60 degrees at code 63 (cmfb_loop at codes 8, 16 and 63, schematic). The time constant at code 16, the lowest code that a search visits at the fast corners, is then 1.21 to 1.72 us for bp and 0.80 to 1.03 us for lp, and 3.5 to 5.2 us at code 8, against the plan's 1 us.
@@ -182,3 +182,8 @@ Overlapping nwells
 
 Parallel R_z segments drawn as one
    When R_z became two parallel segments a side, the script drew only the last one, and LVS read W = 5.73 against the schematic's merged 11.46. Fix: every segment of a side is drawn and joined.
+
+CI time
+-------
+
+The ``.ci/run`` of a fresh clone that made the README's figures took 70 minutes on 8 cores, with other simulations of the same session sharing the machine for its first 25 minutes. The bench folders give these wall times: lock 54 minutes at tt and 35 at slow_cold and fast_hot, trim and power 40 each, hd3 7 to 8, ac 4 to 6 a sample, margins 2 to 6, bias_start 4, noise 2 to 3, vsbuf_loop and cmfb_loop 1 to 2, integrator_phase under one. A full-search transient alone takes about 28 minutes of one core and a test-mode transient about 13, and a larger maximum time step did not shorten them (9.5 minutes for 38 us at tt with 10 ns and with 25 ns), so the aim of 30 minutes is not met.

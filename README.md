@@ -20,26 +20,30 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/arbitune.toml` made by `.ci/run` in a fresh clone, on the schematic (no layout is extracted yet), with the tuner running as RTL in d_cosim. Worst means the worst of the corners that the row names. The model, the logic bench, the reset test and the flow are not built yet, so their rows are not measured.
+Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model, the logic bench, the reset test and the flow are not built yet, so their rows are not measured.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| lock_typical, f_o error after the full search | at most 4% | 1.14% (code 35, done at 75.9 us) | | | lock | met |
-| fo_trim, f_o error after test mode | at most 4% | 1.14% (code 35) | 1.60% (code 46) | 0.63% (code 19) | trim | met |
-| q at the trimmed code | 2.4 to 3.6 | 3.12 | 2.99 | 3.34 | trim | met |
-| q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.60 to 5.35 | | | ac | missed, pending |
-| hd3, 200 mVpp at f_o | at most -36 dBc | -69.8 dBc | -60.0 dBc | -63.7 dBc | hd3 | met, stretch met |
-| noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 259.6 | 234.6 | 284.5 | noise | missed, pending |
-| power at 1.8 V | at most 1.2 mW | 0.471 mW | | | power | met |
-| vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 80.0 | 70.8 | 82.8 | vsbuf_loop | met |
-| common-mode loop phase margin | at least 45 deg | 77.7 | 78.3 | 75.3 | cmfb_loop | met |
-| bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | bias_start | met |
+| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 0.27% (code 34, done at 75.9 us) | 0.27% (code 45) | 2.14% (code 24) | lock | met |
+| largest bp and lp common-mode error over the vote windows of the full search | | 1.4 mV | 2.4 mV | 2.5 mV | lock | |
+| fo_trim, f_o error after test mode | at most 4% | 0.27% (code 34) | 0.27% (code 45) | 0.43% (code 23) | trim | met |
+| q at the trimmed code | 2.4 to 3.6 | 3.07 | 2.90 | 3.32 | trim | met |
+| peak_gain (project row) | 0.891 to 1.122 | 1.025 | 0.963 | 1.108 | trim | met |
 | trim_directions (project row) | 0 | 0 | 0 | 0 | trim | met |
-| integrator excess phase (project stretch row) | within 0.35 deg | -0.04 | +0.32 | -0.46 | integrator_phase | stretch missed |
-| untrimmed f_o at code 32 | | 0.959 MHz | 0.747 MHz | 1.216 MHz | trim | |
-| f_o at codes 0 and 63 | | 0.375, 1.465 MHz | 0.143, 1.319 MHz | 0.664, 1.648 MHz | trim | |
+| q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.93 to 3.31 | | | ac | met |
+| hd3, 200 mVpp at f_o | at most -36 dBc | -69.6 dBc | -59.3 dBc | -66.6 dBc | hd3 | met, stretch met |
+| noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 165.9 | 154.3 | 180.2 | noise | met |
+| power at 1.8 V, larger of the search average and normal operation | at most 1.2 mW | 0.825 mW (search), 0.736 mW (normal), 1.098 mW during step 2 at code 48 | | | power | met |
+| vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 77.6 | 79.8 | 74.5 | vsbuf_loop | met |
+| common-mode loops' phase margin, worst of hp, bp and lp at codes 8, 16 and 63 | at least 45 deg | 57.2 | 49.3 | 60.1 | cmfb_loop | met |
+| bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | bias_start | met |
+| replica_density at code 32 (project row) | 0.95 to 1.05 | 1.017 | 0.989 | 1.034 | margins | met |
+| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 51.8 | -44.5 | margins | stretch missed |
+| integrator excess phase (project stretch row) | within 0.35 deg | +0.09 | +0.37 | -0.16 | integrator_phase | stretch missed |
+| untrimmed f_o at code 32 | | 0.961 MHz | 0.758 MHz | 1.220 MHz | trim | |
+| f_o at codes 0 and 63 | | 0.296, 1.577 MHz | 0.217, 1.331 MHz | 0.394, 1.857 MHz | trim | |
 
-The verdict of that run is SIGNOFF OPEN: every failed item stands in signoff/pending, which CI prints.
+The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. Both planted faults are caught. The verdict of the arbitune run is SIGNOFF OPEN: every failed item stands in signoff/pending, which CI prints.
 
 ## Ports
 
