@@ -75,6 +75,9 @@ Q over mismatch samples (attempt 1)
 Common-mode amplifier margin at code 63
    With the I_B-referred string the branch current at code 63 is about 2.7 times that at code 32, and the bp and lp loops' crossover grows about as its square, to 3.3 MHz at code 63. With the amplifier's 1.35 Mohm load the phase margin there was 32, 25 and 37 degrees at tt, slow_cold and fast_hot and 30 to 42 degrees at the sf and fs crossings (cmfb_loop, schematic). Fix: 520 kohm, a gain near 11, which gives 57, 49 and 60 degrees at code 63 (cmfb_loop at codes 8, 16 and 63, schematic). The time constant at code 16, the lowest code that a search visits at the fast corners, is then 1.21 to 1.72 us for bp and 0.80 to 1.03 us for lp, and 3.5 to 5.2 us at code 8, against the plan's 1 us.
 
+Q over mismatch samples at slow_cold and fast_hot (attempt 1)
+   ``make mismatch`` ran the ac bench's ten fixed-seed samples at slow_cold and fast_hot on the design of the README's run (extracted integrators). slow_cold gave Q from 2.77 to 3.09 and a peak gain from 0.94 to 0.99. fast_hot gave Q from 3.09 to 3.78, with one sample (3.78) above the specification's 3.6, and a peak gain from 1.04 to 1.21, beyond 1 dB in most samples, with bp and lp within 8.5 mV of vcm. Cause: fast_hot's nominal Q is 3.32 against the plan's 3.25, so the mismatch share of about 10% carries it past 3.6, and the peak gain follows Q because both come from the integrators' residual excess phase. Proposed next step: more R_z lead or a smaller spread of excess phase over the corners, with tt near 3.0 and slow_cold kept above 2.4 under mismatch.
+
 Comparator input capacitance on the bp node
    The comparator came out at 0.44 pF a side instead of the 20 fF first assumed, which put bp 0.42 pF heavier than lp and raised Q by about 2%. Fix: the extra lp capacitor is 0.69 pF, the comparator input plus the centre of the output load.
 
