@@ -114,17 +114,22 @@ set wr_vecnames
 wrdata sq.txt sq_gate clock"""
 
 
-def square_wave_control():
-    """Step 2 of test mode, where the square wave has run for 18 us."""
+def square_wave_window():
+    """From 4 us before step 2's votes in test mode to their end, in us of simulated time."""
     start, end = vote_windows(2)[1]
-    return SQUARE_WAVE_CONTROL.format(start=RELEASE_US + start - 4, end=RELEASE_US + end)
+    return RELEASE_US + start - 4, RELEASE_US + end
+
+
+def square_wave_control():
+    start, end = square_wave_window()
+    return SQUARE_WAVE_CONTROL.format(start=start, end=end)
 
 
 def square_wave_figures(corner, name, figures):
     """vsq_hi - vsq_lo, and the delay of the square wave's fundamental at the gK gates behind cmp_clk."""
     (step,) = spice.need(figures, "vsq_step_v")
     table = measure.read_table(corner.folder / name / "sq.txt", ["time", "sq_gate", "clock"])
-    start = RELEASE_US * 1e-6 + (vote_windows(2)[1][0] - 4) * 1e-6
+    start = square_wave_window()[0] * 1e-6
     edges = [t for t in measure.rising_edges(table["time"], table["clock"], corner.vdd / 2) if t > start]
     period = 4 * CLK_PERIOD_NS * 1e-9
     for edge in edges[:2]:

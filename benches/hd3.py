@@ -12,7 +12,7 @@ def main():
     code, _ = search.ac_search(corner, label="search")
     fo = search.bandpass_at(corner, code, "ac")["fo_hz"]
 
-    deck, _ = search.sine_deck(corner, code, fo, after="""let response = v(bpp) - v(bpn)
+    deck = search.sine_deck(corner, code, fo, after="""let response = v(bpp) - v(bpn)
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt response""")

@@ -297,10 +297,8 @@ def dc_point(corner, code, devices):
 def peak_point(corner, devices):
     code, _ = search.ac_search(corner, label="search")
     fo = search.bandpass_at(corner, code, "ac")["fo_hz"]
-    period = 1 / fo
-    stop = (search.SINE_SETTLE_PERIODS + search.SINE_MEASURE_PERIODS) * period
-    save, measures, keys = peak_control(devices, stop - search.SINE_MEASURE_PERIODS * period, stop)
-    deck, _ = search.sine_deck(corner, code, fo, before=save, after=measures)
+    save, measures, keys = peak_control(devices, *search.sine_window(fo))
+    deck = search.sine_deck(corner, code, fo, before=save, after=measures)
     figures, _ = spice.run(corner, "sine", deck)
     return code, fo, peak_results(figures, devices, keys)
 

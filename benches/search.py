@@ -105,14 +105,21 @@ SINE_SETTLE_PERIODS = 16
 SINE_MEASURE_PERIODS = 4
 
 
+def sine_window(fo):
+    """Start and stop of the measured periods of the sine transient, in s."""
+    period = 1 / fo
+    stop = (SINE_SETTLE_PERIODS + SINE_MEASURE_PERIODS) * period
+    return stop - SINE_MEASURE_PERIODS * period, stop
+
+
 def sine_deck(corner, code, fo, before="", after=""):
-    """The core at a frozen code under a 200 mVpp differential sine at fo; returns the deck and its stop time."""
+    """The core at a frozen code under a 200 mVpp differential sine at fo."""
     # each side swings 50 mV peak, so the differential input is 200 mVpp
     sources = (f"vsourcep sourcep vcm sin(0 {SINE_AMPLITUDE} {fo})\n"
                f"vsourcen sourcen vcm sin(0 {-SINE_AMPLITUDE} {fo})")
     period = 1 / fo
-    stop = (SINE_SETTLE_PERIODS + SINE_MEASURE_PERIODS) * period
-    deck = core_bench(corner, code, sources=sources) + f"""
+    _, stop = sine_window(fo)
+    return core_bench(corner, code, sources=sources) + f"""
 .control
 {before}
 tran {period / 400} {stop} 0 {period / 200}
@@ -120,4 +127,3 @@ tran {period / 400} {stop} 0 {period / 200}
 .endc
 .end
 """
-    return deck, stop
