@@ -157,7 +157,7 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      -
      - 1.2
 
-Over ten fixed-seed mismatch samples at tt, Q ranges from 2.93 to 3.31, the peak gain from 0.987 to 1.049, bp and lp stay within 5.7 mV of vcm, hp within 50 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.5 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI) give Q from 3.09 to 3.78 and a peak gain from 1.04 to 1.21, and ten at slow_cold give Q from 2.77 to 3.09. The search's power is the average over reset release to done, and step 2 (code 48 at tt) draws 1.098 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+Over ten fixed-seed mismatch samples at tt, Q ranges from 2.93 to 3.31, the peak gain from 0.987 to 1.049, bp and lp stay within 5.7 mV of vcm, hp within 50 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.5 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators) give Q from 3.09 to 3.78 and a peak gain from 1.04 to 1.21, and ten at slow_cold give Q from 2.77 to 3.09. The search's power is the average over reset release to done, and step 2 (code 48 at tt) draws 1.098 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
 
 The crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V with low passives) trim to 2.31% and 2.46% (crossings run with the common-mode amplifier's earlier 1.35 Mohm load, extracted integrators), with Q of 2.82 and 3.34 and a peak gain of 0.93 and 1.118. Code 63 reaches only 1.059 MHz at the first of them, four codes above its lock, and 2.385 MHz at the second.
 

@@ -78,6 +78,9 @@ Common-mode amplifier margin at code 63
 Q over mismatch samples at slow_cold and fast_hot (attempt 1)
    ``make mismatch`` ran the ac bench's ten fixed-seed samples at slow_cold and fast_hot on the design of the README's run (extracted integrators). slow_cold gave Q from 2.77 to 3.09 and a peak gain from 0.94 to 0.99. fast_hot gave Q from 3.09 to 3.78, with one sample (3.78) above the specification's 3.6, and a peak gain from 1.04 to 1.21, beyond 1 dB in most samples, with bp and lp within 8.5 mV of vcm. Cause: fast_hot's nominal Q is 3.32 against the plan's 3.25, so the mismatch share of about 10% carries it past 3.6, and the peak gain follows Q because both come from the integrators' residual excess phase. Proposed next step: more R_z lead or a smaller spread of excess phase over the corners, with tt near 3.0 and slow_cold kept above 2.4 under mismatch.
 
+Q and peak gain high with the drawn integrators
+   With R_z at 92 ohm a side, set on the schematic, the trim bench with both integrators extracted read Q of 3.45 and a peak gain of 1.15 at fast_hot and Q of 3.21 at tt (a signoff run of this session, before the operating-point fix). Cause: the drawn unit lags 0.36 to 0.49 degrees more than its schematic, from wire capacitance on the mirror nodes, and Q and the peak gain both rise with the integrators' excess phase. Fix: R_z of 133 ohm a side (two 265 ohm segments), which gave Q of 3.07, 2.90 and 3.32 and a peak gain of 1.025, 0.963 and 1.108 at tt, slow_cold and fast_hot (.ci/run on a fresh clone).
+
 Comparator input capacitance on the bp node
    The comparator came out at 0.44 pF a side instead of the 20 fF first assumed, which put bp 0.42 pF heavier than lp and raised Q by about 2%. Fix: the extra lp capacitor is 0.69 pF, the comparator input plus the centre of the output load.
 

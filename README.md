@@ -43,7 +43,7 @@ Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signo
 | untrimmed f_o at code 32 | | 0.961 MHz | 0.758 MHz | 1.220 MHz | trim | |
 | f_o at codes 0 and 63 | | 0.296, 1.577 MHz | 0.217, 1.331 MHz | 0.394, 1.857 MHz | trim | |
 
-The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. Both planted faults are caught. The verdict of the arbitune run is SIGNOFF OPEN: every failed item stands in signoff/pending, which CI prints. Outside CI, `make mismatch` gave Q from 2.77 to 3.09 over ten samples at slow_cold and from 3.09 to 3.78 at fast_hot, where one sample exceeds 3.6 and the peak gain reaches 1.21, so that item is open too.
+The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. Both planted faults are caught. The verdict of the arbitune run is SIGNOFF OPEN: every failed item stands in signoff/pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.77 to 3.09 over ten samples at slow_cold and from 3.09 to 3.78 at fast_hot, where one sample exceeds 3.6 and the peak gain reaches 1.21, so that item is open too.
 
 ## Ports
 
