@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid plots dac rtl layout lock crossings mismatch test pytest signoff pending clean
+.PHONY: all setup gmid plots dac rtl layout lock crossings mismatch drift test pytest signoff pending clean
 
 all: gmid rtl plots
 
@@ -51,6 +51,12 @@ mismatch: setup rtl layout
 	mkdir -p build/mismatch
 	set -o pipefail; signoff sim signoff/arbitune.toml ac --corner slow_cold,fast_hot --samples 10 --out build/mismatch/run \
 		2>&1 | tee build/mismatch/record.txt
+
+# outside CI: f_o with the searched code frozen from -40 to 105 C and 1.7 to 1.9 V
+drift: setup rtl layout
+	mkdir -p build/drift
+	set -o pipefail; signoff sim benches/drift.toml drift --corner slow_cold,tt,fast_hot --out build/drift/run \
+		2>&1 | tee build/drift/record.txt
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -54,6 +54,10 @@ op
 echo "vs = $&v(xcore.vs)"
 echo "vcm = $&v(vcm)"
 noise v(bpp, bpn) vsourcep dec 50 0.5e6 2e6
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let out_uvrms = onoise_total * 1e6
 echo "out_uvrms = $&out_uvrms"

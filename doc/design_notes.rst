@@ -171,6 +171,77 @@ Crossings
 
 The trim bench was not run at ff_hot_low or at the sf and fs crossings, and not with the 520 kohm amplifier load at any crossing, so the pending item crossings stays for those.
 
+Model
+-----
+
+The model (model/ and benches/model_bench.py) builds the filter's node equations from block benches and runs the tuner's search on them. Its failures while it was built:
+
+vcm pulled by the held outputs
+   The first integrator bench held its outputs with voltage sources tied to vcm and read vcm at 1.785 V and vs at 0.78 V. Cause: the units' DC output current flowed into vcm, which takes gate loads only. Fix: held nodes sit on an ideal copy of vcm.
+
+vsbuf out of regulation with one unit
+   With a single unit on vs, vs rose from 0.185 V at code 57 to 0.222 V at code 58, and G fell above code 58. Cause: vsbuf's output stage needs the current of the filter's fourteen units. Fix: the tuning-path bench carries all fourteen units.
+
+A driven output in the forward sweep
+   The integrator's forward admittance read 28 degrees of lag at 1 MHz. Cause: the held negative output kept an AC magnitude of 0.5 during the input sweep, so the output admittance added to the forward one. Fix: every held source starts at zero and is raised only for the output sweep. The lag is now 0.96 degrees, as in a single unit.
+
+Operating point per code
+   An operating point took about 5 s a code with the full tuning path, and a DC sweep point about 1.5 s, each with gmin stepping, so 64 codes with a differential sweep took 10 minutes. Fix: one DC sweep of the code on the tuning path and its loads, and the unit's G over code and input common mode on an ideal copy of vs and vcm (one unit, 2 s).
+
+f_o at code 0 off by 6.8%
+   At tt the model read 0.316 MHz at code 0 against the filter's 0.296 MHz, and 0.967 against 0.961 MHz at code 32 (model bench, extracted integrators). Cause: the nodes' common modes. At code 0 an operating point of the core puts hp 47.6 mV, bp 4.4 mV and lp 3.0 mV below vcm, and a unit's G there falls by about 1.1% a millivolt of input common mode (a 47.5 mV shift halves it). Fix: the tuning-path bench holds the filter's units at their nodes' common modes with each node's differential held near zero, and each unit's G is taken at its input node's common mode. The model then reads 0.299, 0.964 and 1.577 MHz at codes 0, 32 and 63 against 0.296, 0.961 and 1.577 MHz, 1.12% at worst.
+
+Drift with a frozen code
+------------------------
+
+``make drift`` runs the drift bench through benches/drift.toml at slow_cold, tt and fast_hot. At each corner the AC search on all six bits sets the code, which is then held while the corner's process and passives are simulated at -40, 27 and 105 C and at 1.7, 1.8 and 1.9 V. These are the figures of its first run (schematic, integrator extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - f_o at trim (MHz)
+     - worst error (%)
+     - drift (%)
+     - over temperature (%)
+     - over supply (%)
+   * - slow_cold
+     - 44
+     - 0.984
+     - 14.6
+     - -13.3 to +6.3
+     - 16.0
+     - 6.3
+   * - tt
+     - 33
+     - 0.982
+     - 8.9
+     - -7.2 to +8.4
+     - 12.0
+     - 6.1
+   * - fast_hot
+     - 23
+     - 0.996
+     - 7.0
+     - -3.5 to +7.5
+     - 7.5
+     - 5.4
+
+f_o falls as the part warms and rises with the supply at every corner. The worst points are slow_cold's code at 105 C and 1.7 V (0.854 MHz) and the tt and fast_hot codes at -40 C and 1.9 V (1.064 and 1.070 MHz). The supply share alone is larger than the 4% less the trim error that the drift may take, and the reference voltage across R_B rises 3.6% from 1.7 to 1.9 V at tt (operating point of the bias cell), so the material of R_B cannot close the gap by itself.
+
+Kit resistors over temperature
+   From 27 C to -40 and 105 C at tt, ngspice gives -2.8 and +4.7% for res_high_po_0p69 (l = 165), -9.2 and +11.5% for res_generic_nd, -18.2 and +28.6% for res_iso_pw and -5.6 and +7.5% for res_generic_po, while res_xhigh_po_0p69 and res_generic_pd stay flat within 0.01%. The kit gives high_po's body tc1 = +0.514e-3 and its heads no coefficient, and xhigh_po's body tc1 = -2.47e-3 at 2 kohm/sq, the only negative coefficient among the kit's resistors. ngspice drops that coefficient, apparently because the body's resistance is an expression of its own voltage, so a compensated R_B cannot be shown in simulation here.
+
+Frozen-code drift (attempt 1)
+   R_B was res_high_po_0p69 l = 136 in series with res_xhigh_po_0p69 l = 4.3, 13.6 of 78.1 kohm, which the kit's coefficients hold within +0.8% from -40 to 105 C. In ngspice R_B moved -2.3 and +3.8% (against -2.8 and +4.7%), I_B was 0.855, 1.222 and 1.753 uA at slow_cold, tt and fast_hot, and bias_start read 1.000 at all three. The drift bench gave a worst error of 13.1, 8.3 and 5.8%, 15.4, 11.0 and 6.2% over temperature and 6.4, 6.1 and 5.3% over supply. Cause of the miss: simulation sees only the diluted high_po share, so the attempt cannot be judged in ngspice.
+
+Frozen-code drift (attempt 2)
+   R_B was 78 segments of res_high_po_0p69 l = 1, 77.7 kohm at tt, whose heads (41% of a segment) have no coefficient in the kit's model. R_B moved -1.7 and +2.8%, I_B was 0.863, 1.231 and 1.761 uA, and bias_start read 1.000 at all three corners. The drift bench gave a worst error of 12.8, 7.4 and 5.6%, 13.9, 9.8 and 5.1% over temperature and 6.3, 6.1 and 5.2% over supply, and the output noise at fast_hot was 180.15 uVrms against 180.22. Cause of the miss: dilution takes only part of the 1/R_B term, and the gain rests on the heads' unmodelled temperature behaviour, so the design keeps one resistor.
+
+Frozen-code drift (attempt 3, a bound)
+   R_B was res_xhigh_po_0p69 l = 24.8 alone, flat over temperature in ngspice only, so this is a bound and not a design. I_B was 0.804, 1.220 and 1.895 uA, and bias_start read 1.000 at all three corners. The drift bench gave a worst error of 9.6, 6.0 and 5.8%, 11.2, 6.5 and 2.4% over temperature and 6.5, 6.0 and 5.0% over supply. Even a flat R_B therefore leaves 11% at slow_cold, where the lock code lies above mid-code and its own ratio shrinks as the pair warms, and 5 to 6.5% over supply at every corner. The drift needs a reference current held against the supply and a repeat search by rst_n after a large change of temperature.
+
 Layout
 ------
 

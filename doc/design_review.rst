@@ -34,7 +34,7 @@ First review
      - At slow_cold the square-wave step falls to about 70 mV and the undecoupled vsq nodes delay sq by 4 to 6 ns, so the f_o error reached 4.1 to 4.4% at low Q.
      - serious
      - 1 pF or more of MIM on vsq_hi and vsq_lo, a step of at least 100 mV at slow_cold, comparator offset within 2.6 mV at 3 sigma and 3 ns of skew including the sq path.
-     - the fo_trim row at every corner. trim bench: ``vsq_step_mv`` and ``sq_delay_ns``. The model's search at Q of 2.4 and 3.6 is not built (pending ``model``).
+     - the fo_trim row at every corner. trim bench: ``vsq_step_mv`` and ``sq_delay_ns``. model bench: ``forced_q_offset_worst_pct``, the model's full search with Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, which still misses 4% at slow_cold (pending ``model``).
    * - 5
      - The output load and comparator input sit on the bp node and move Q by +2.5%, and the hp-node limit of 85 fF could not be met, so the Q shares summed past 20%.
      - serious
@@ -54,7 +54,7 @@ First review
      - A settle of 16 cycles left about 3 mV of ringing after a 16-code step.
      - minor
      - The settle is 24 cycles, so a full search ends at 76 us and test mode at 36 us.
-     - lock and trim benches: ``done_us``. The logic bench around the model is not built yet (pending done_time).
+     - lock and trim benches: ``done_us``; logic bench: ``done_us`` (row done_time) and the full search's code against the model's.
    * - 9
      - Above about 2.03 MHz the third harmonic of the square wave reads "below" and a step there keeps its bit.
      - minor
@@ -87,17 +87,17 @@ Second review
      - The square wave follows the replica overdrive and reaches about 196 mV at fast_hot, where gain compression moves the lock point by up to 3%.
      - serious
      - Hold the step near 100 mV at every corner and add compression to the budget and the model.
-     - open. The trim bench prints the step (``vsq_step_mv``), which still grows with the replica overdrive because the architecture keeps it as the replica current through fixed arms. Its compression is in no budget or model yet (pending ``model``).
+     - The trim bench prints the step (``vsq_step_mv``), which still grows with the replica overdrive because the architecture keeps it as the replica current through fixed arms. The model takes the unit's compression at the step from its DC transfer (model bench: ``compression``, 0.985 at fast_hot), and its search ends at the same code with half and one and a half times the step (``code_at_half_step``, ``code_at_one_and_a_half_step``).
    * - 13
      - With the code frozen after a search at -40 C, warming to 105 C leaves f_o about 8% low, and no bench trims at one temperature and measures at another.
      - serious
      - A repeat search by an rst_n pulse, with the largest temperature and supply change allowed before it, derived from a bench that trims at one extreme and measures at the other.
-     - open (pending ``retrim``). The case holds and is larger than estimated: a slow part trimmed at -40 C to 1.016 MHz reads 0.823 MHz at 105 C with the code frozen, and a fast part trimmed at 105 C reads 0.883 MHz at -40 C (AC at the trimmed code, schematic).
+     - open (pending ``retrim``). drift bench (``make drift``, outside CI): with the code frozen after the search, f_o is up to 14.6, 8.9 and 7.0% from 1 MHz over -40 to 105 C and 1.7 to 1.9 V at slow_cold, tt and fast_hot. The datasheet states the repeat search by rst_n.
    * - 14
      - The filter's own offset at bp adds to the comparator's and widens the dead zone to 0.9 to 1.6%, against 0.43% budgeted.
      - serious
      - One offset limit for integrator 2 and the comparator together, and integrator 2's offset in the model's mismatch samples.
-     - open (pending ``bp_offset``). ac bench: integrator 2's offset ``bp_offset_mv`` over the ten samples. The comparator's offset over samples is not printed and no common limit is set.
+     - open (pending ``bp_offset``). ac bench: integrator 2's offset ``bp_offset_mv`` over the ten samples; model bench: ``bp_offset_mv`` and ``cmp_offset_mv`` of each mismatch sample, which the model's search takes. No common limit is set.
 
 Review of the revised plan and of the first design's runs
 ----------------------------------------------------------
@@ -122,7 +122,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - Five input fingers a side leave integrator 2 about 5 mV of offset at 3 sigma, which with the comparator's 2.6 mV widens the dead zone past the f_o budget at Q of 2.4.
      - serious
      - Integrator 2's offset and the comparator's are printed over the mismatch samples and the model draws both. The input devices of both integrators grow in area if the model's stress search misses 4%.
-     - ac bench: ``bp_offset_mv`` over the ten samples at tt. The comparator's offset over samples and the model's stress search are not built (pending ``bp_offset`` and ``model``).
+     - ac bench: ``bp_offset_mv`` over the ten samples at tt; model bench: both offsets in each of its twenty samples, and ``forced_q_offset_worst_pct``, which misses 4% at slow_cold (pending ``bp_offset`` and ``model``). The input devices have not grown yet.
    * - 17
      - fast_hot read Q of 3.34, and the mismatch share of 8% takes a fast_hot part to 3.61, while q_mismatch runs only at tt.
      - serious
@@ -132,7 +132,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - A frozen code does not hold f_o over the specified range: a slow part trimmed at -40 C read 0.823 MHz at 105 C.
      - serious
      - vsmid stays on a vdd divider and only the step is I_B-referred. A temperature-compensated R_B and a drift bench follow.
-     - open (pending ``retrim``). The drift bench is not built.
+     - open (pending ``retrim``). drift bench (``make drift``): three attempts at a compensated R_B in the design notes, none within 4%.
    * - 19
      - The gate charge of the larger gK inputs closes the two square-wave levels by 8.4% at each edge with 1 pF, and the fundamental lags by 1 to 2 ns.
      - minor
@@ -172,7 +172,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - An I_B-referred step does not move G by the same ratio at every corner, because the pair moves toward weak inversion when cold.
      - serious
      - The span is required only at the corners that need it, and the drift bench measures the ratio term.
-     - trim bench: f_o at codes 0, 32 and 63 at every corner and crossing. The drift bench is not built (pending ``retrim``).
+     - trim bench: f_o at codes 0, 32 and 63 at every corner and crossing. drift bench: 11.2% over temperature at slow_cold even with R_B held flat (attempt 3 in the design notes, pending ``retrim``).
    * - 27
      - Step 2 of every search runs 10 us at code 48, about 1.2 mW, which the power budget omitted.
      - minor

@@ -1,0 +1,361 @@
+"""Block benches of the model: the tuning path with one unit, one integrator with the filter's loads,
+and the square-wave path into the comparator. Admittances are i_p per differential volt."""
+
+import numpy as np
+
+import measure
+import spice
+
+CODES = range(64)
+TRANSFER_CODES = (0, 32, 63)
+NOISE_CODE = 32
+CM_SHIFTS = (-0.06, -0.03, -0.015, -0.005, 0.0, 0.005, 0.015)
+SWEEP = "dec 100 1e5 1e7"
+BUFFER = "sky130_fd_sc_hd__buf_2"
+
+TUNING_PATH = """vsupply vdd 0 {{vdd}}
+{codes}
+xbias ib_cmgen ib_string ib_sink ib_vsbuf ib_cm1 ib_cm2 ib_cmp vdd 0 bias
+xdac c5 c4 c3 c2 c1 c0 vdac vsmid ib_string ib_sink vdd 0 dac
+xcmgen ib_cmgen vsmid vcm vsq_hi vsq_lo vs vdd 0 cmgen
+xvsbuf vdac vs ib_vsbuf vdd 0 vsbuf
+
+* the rest of the filter's fourteen units load vs, because vsbuf leaves regulation near code 63 with one
+{loads}
+* held nodes sit on a copy of vcm, because vcm itself can take gate loads only
+bheld held 0 v=v(vcm)
+bloadp loadp 0 v=v(vcm)
+bloadn loadn 0 v=v(vcm)"""
+
+
+def tuning_path(corner, code=None, units=1):
+    """At a fixed code, or with the bits from v(code) where code is None."""
+    if code is None:
+        levels = f"vcode code 0 dc {NOISE_CODE}\n{code_bits(corner)}"
+    else:
+        levels = "\n".join(f"vc{bit} c{bit} 0 dc {corner.vdd if code >> bit & 1 else 0}" for bit in range(6))
+    loads = "\n".join(f"xload{index} vcm vcm loadp loadn vs vcm vdd 0 ota" for index in range(14 - units))
+    return TUNING_PATH.format(codes=levels, loads=loads)
+
+
+def echo(name, expression):
+    return f"let {name} = {expression}\necho \"{name} = $&{name}\""
+
+
+# tuning path and one unit
+
+def code_bits(corner):
+    """c5 to c0 from v(code), flat around each whole code."""
+    lines = []
+    for bit in range(6):
+        points = []
+        for code in CODES:
+            level = corner.vdd if code >> bit & 1 else 0
+            points += [f"{code - 0.4:g},{level}", f"{code + 0.4:g},{level}"]
+        lines.append(f"bc{bit} c{bit} 0 v=pwl(v(code), {', '.join(points)})")
+    return "\n".join(lines)
+
+
+NODE_UNITS = """* the filter's units at their nodes' common modes, each node's differential held near zero
+bcmhp cmhp 0 v=(v(hpp) + v(hpn))/2
+bcmbp cmbp 0 v=(v(bpp) + v(bpn))/2
+bcmlp cmlp 0 v=(v(lpp) + v(lpn))/2
+xgk vcm vcm hpp hpn vs vcm vdd 0 ota
+xga1 cmbp cmbp hpp hpn vs vcm vdd 0 ota
+xga0a cmlp cmlp hpp hpn vs vcm vdd 0 ota
+xga0b cmlp cmlp hpp hpn vs vcm vdd 0 ota
+xga0c cmlp cmlp hpp hpn vs vcm vdd 0 ota
+xgmra cmhp cmhp hpp hpn vs vcm vdd 0 ota
+xgmrb cmhp cmhp hpp hpn vs vcm vdd 0 ota
+xgmrc cmhp cmhp hpp hpn vs vcm vdd 0 ota
+xint1 cmhp cmhp bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
+xint2 cmbp cmbp lpp lpn lp_sense lp_senseref vs vcm vdd 0 integrator
+xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vdd 0 cmamp
+xcmlp lpp lpn vcm lp_sense lp_senseref ib_cm2 vdd 0 cmamp
+rhp hpp hpn 1k
+rbp bpp bpn 1k
+rlp lpp lpn 1k"""
+
+
+def path_deck(corner):
+    return f"""tuning path with the filter's fourteen units as its load, over the codes
+{corner.includes()}
+{tuning_path(corner, units=14)}
+{NODE_UNITS}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 63 1
+let step = v(vsq_hi) - v(vsq_lo)
+let hp = v(cmhp) - v(vcm)
+let bp = v(cmbp) - v(vcm)
+let lp = v(cmlp) - v(vcm)
+wrdata path.txt v(vs) v(vcm) step hp bp lp
+.endc
+.end
+"""
+
+
+def read_path(folder):
+    columns = ["v-sweep", "v(vs)", "v(vcm)", "step", "hp", "bp", "lp"]
+    table = measure.read_table(folder / "path.txt", columns)
+    if not np.array_equal(table["v-sweep"], np.arange(64.0)):
+        raise measure.MeasureError(f"{folder / 'path.txt'}: the sweep is not codes 0 to 63")
+    return {"vs": table["v(vs)"], "vcm": table["v(vcm)"], "step": table["step"],
+            "cm": {node: table[node] for node in ("hp", "bp", "lp")}}
+
+
+def table_source(name, node, values):
+    points = ", ".join(f"{code},{value:.9g}" for code, value in enumerate(values))
+    return f"b{name} {node} 0 v=pwl(v(code), {points})"
+
+
+def unit_deck(corner, path):
+    """One unit at each code's vs and vcm, outputs held at vcm, with its input common mode shifted."""
+    shifts = []
+    for index, shift in enumerate(CM_SHIFTS):
+        shifts += [f"alter vshift dc={shift}", "dc vdiff -1m 1m 1m vcode 0 63 1",
+                   "let current = (i(eoutp) - i(eoutn))/2", f"wrdata codes_{index}.txt current", "destroy all"]
+    transfers = []
+    for code in TRANSFER_CODES:
+        transfers += [f"alter vcode dc={code}", "dc vdiff -0.3 0.3 0.005",
+                      "let current = (i(eoutp) - i(eoutn))/2", f"wrdata transfer_{code}.txt current", "destroy all"]
+    admittances = []
+    for code in TRANSFER_CODES:
+        admittances += [f"alter vcode dc={code}", "op", "alter vdiff acmag=1", "alter vout acmag=0",
+                        "ac lin 1 1e6 1e6",
+                        echo(f"yin_re_{code}", "real(-(i(einp) - i(einn))/2)"),
+                        echo(f"yin_im_{code}", "imag(-(i(einp) - i(einn))/2)"),
+                        echo(f"yf_re_{code}", "real((i(eoutp) - i(eoutn))/2)"),
+                        echo(f"yf_im_{code}", "imag((i(eoutp) - i(eoutn))/2)"),
+                        "alter vdiff acmag=0", "alter vout acmag=1", "ac lin 1 1e6 1e6",
+                        echo(f"yo_re_{code}", "real(-(i(eoutp) - i(eoutn))/2)"),
+                        echo(f"yo_im_{code}", "imag(-(i(eoutp) - i(eoutn))/2)"), "destroy all"]
+    return f"""one unit at each code's vs and vcm, outputs held at vcm
+{corner.includes()}
+vsupply vdd 0 {{vdd}}
+vcode code 0 dc {NOISE_CODE}
+{table_source("vs", "vs", path["vs"])}
+{table_source("vcm", "vcm", path["vcm"])}
+bheld held 0 v=v(vcm)
+vshift incm vcm dc 0
+vdiff dp 0 dc 0 ac 1
+einp inp incm dp 0 0.5
+einn inn incm dp 0 -0.5
+xunit inp inn outp outn vs vcm vdd 0 ota
+vout od 0 dc 0 ac 0
+eoutp outp held od 0 0.5
+eoutn outn held od 0 -0.5
+* noiseless transresistances read half the differential output current
+hsp sp 0 eoutp 0.5
+hsn sn 0 eoutn 0.5
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(shifts)}
+alter vshift dc=0
+{chr(10).join(transfers)}
+{chr(10).join(admittances)}
+alter vcode dc={NOISE_CODE}
+op
+noise v(sp, sn) vdiff lin 3 0.9e6 1.1e6
+setplot noise1
+{echo("noise_density", "onoise_spectrum[1]")}
+.endc
+.end
+"""
+
+
+def read_unit(path, figures, folder):
+    """G at every code and input common mode from DC, and the admittances at 1 MHz from AC at a few
+    codes between."""
+    shifted = []
+    for index in range(len(CM_SHIFTS)):
+        table = measure.read_table(folder / f"codes_{index}.txt", ["v-sweep", "current"])
+        if len(table["current"]) != 3 * len(CODES):
+            raise measure.MeasureError(f"codes_{index}.txt: {len(table['current'])} points, expected {3 * len(CODES)}")
+        sweep = table["v-sweep"].reshape(len(CODES), 3)
+        current = table["current"].reshape(len(CODES), 3)
+        shifted.append((current[:, 2] - current[:, 0]) / (sweep[:, 2] - sweep[:, 0]))
+    shifted = np.array(shifted).T
+    if not np.all(shifted > 0):
+        raise spice.SimulationError("a unit's transconductance is not positive at every code")
+    conductance = shifted[:, CM_SHIFTS.index(0.0)]
+
+    def admittance(name):
+        values = [complex(*spice.need(figures, f"{name}_re_{code}", f"{name}_im_{code}")) for code in TRANSFER_CODES]
+        return np.interp(CODES, TRANSFER_CODES, np.real(values)) + 1j * np.interp(CODES, TRANSFER_CODES, np.imag(values))
+
+    forward = admittance("yf")
+    (density,) = spice.need(figures, "noise_density")
+    unit = {"vs": path["vs"], "vcm": path["vcm"], "step": path["step"], "noise_density": density,
+            # the AC lag at 1 MHz between the DC points
+            "yf": conductance * forward / forward.real,
+            "yo": admittance("yo"), "yin": admittance("yin"), "transfer": {},
+            "cm_shifts": np.array(CM_SHIFTS), "g_by_cm": shifted, "cm": path["cm"]}
+    for code in TRANSFER_CODES:
+        transfer = measure.read_table(folder / f"transfer_{code}.txt", ["v-sweep", "current"])
+        unit["transfer"][code] = (transfer["v-sweep"], transfer["current"])
+    return unit
+
+
+# one integrator with the filter's loads
+
+def integrator_deck(corner, code=32):
+    held = []
+    for node in ("out", "c", "hp", "bp", "lp"):
+        held += [f"v{node}p {node}p held dc 0 ac 0", f"v{node}n {node}n held dc 0 ac 0 180"]
+    drives = ("out", "c", "hp", "bp", "lp")
+    on = "\n".join(f"alter v{node}p acmag=0.5\nalter v{node}n acmag=0.5" for node in drives)
+    columns = ["y21", "y11"]
+    first = "\n".join(f"let {name}_re = real({expr})\nlet {name}_im = imag({expr})" for name, expr in (
+        ("y21", "(i(voutp) - i(voutn))/2"), ("y11", "-(i(einp) - i(einn))/2")))
+    second = "\n".join(f"let {node}_re = real(-(i(v{node}p) - i(v{node}n))/2)\n"
+                       f"let {node}_im = imag(-(i(v{node}p) - i(v{node}n))/2)" for node in drives)
+    first_cols = " ".join(f"{name}_re {name}_im" for name in columns)
+    second_cols = " ".join(f"{node}_re {node}_im" for node in drives)
+    return f"""one integrator at code {code}, with the filter's loads on held nodes
+{corner.includes("spice/filter.spice", kit_cells=[BUFFER])}
+{tuning_path(corner, code, units=3)}
+vdiff dp 0 dc 0 ac 1
+einp inp vcm dp 0 0.5
+einn inn vcm dp 0 -0.5
+xint inp inn outp outn sense senseref vs vcm vdd 0 integrator
+xcm outp outn vcm sense senseref ib_cm1 vdd 0 cmamp
+{chr(10).join(held)}
+
+* the comparator idles with its clock low
+vclk_in clk_in 0 0
+xclk clk_in 0 0 vdd vdd clk {BUFFER}
+xcmp cp cn clk cmp ib_cmp vdd 0 comparator
+xloads hpp hpn bpp bpn lpp lpn bp_sense lp_sense vs 0 filter_loads
+vbps bp_sense 0 0.5
+vlps lp_sense 0 0.5
+.control
+set wr_singlescale
+set wr_vecnames
+op
+{echo("current_at_zero", "(i(voutp) - i(voutn))/2")}
+ac {SWEEP}
+{first}
+wrdata integrator_in.txt {first_cols}
+alter vdiff acmag=0
+{on}
+ac {SWEEP}
+{second}
+wrdata integrator_out.txt {second_cols}
+.endc
+.end
+"""
+
+
+def read_integrator(figures, folder):
+    first = measure.read_table(folder / "integrator_in.txt", ["frequency", "y21_re", "y21_im", "y11_re", "y11_im"])
+    names = ["out", "c", "hp", "bp", "lp"]
+    second = measure.read_table(folder / "integrator_out.txt",
+                                ["frequency"] + [f"{n}_{part}" for n in names for part in ("re", "im")])
+    if not np.allclose(first["frequency"], second["frequency"]):
+        raise spice.SimulationError("the integrator's two sweeps differ in frequency")
+    result = {"frequency": first["frequency"],
+              "y21": first["y21_re"] + 1j * first["y21_im"],
+              "y11": first["y11_re"] + 1j * first["y11_im"]}
+    result["y22"] = second["out_re"] + 1j * second["out_im"]
+    result["comparator"] = second["c_re"] + 1j * second["c_im"]
+    for node in ("hp", "bp", "lp"):
+        result[f"load_{node}"] = second[f"{node}_re"] + 1j * second[f"{node}_im"]
+    # the input that nulls the output current, from the low-frequency transconductance
+    (current,) = spice.need(figures, "current_at_zero")
+    result["offset_v"] = -current / result["y21"][0].real
+    return result
+
+
+# square wave into the gK gates, and the comparator's offset and delay
+
+RAMP_MV = 6.0
+CLOCK_NS = 250.0
+
+
+def comparator_deck(corner, code=32):
+    vdd = corner.vdd
+    ramp = (f"pwl(0 {RAMP_MV}m 2u {RAMP_MV}m 2.001u {-RAMP_MV}m 4u {-RAMP_MV}m "
+            f"20u {RAMP_MV}m 36u {-RAMP_MV}m)")
+    quarter = CLOCK_NS
+    return f"""square wave into one unit, and the comparator on a slow ramp
+{corner.includes(kit_cells=[BUFFER])}
+{tuning_path(corner, code, units=14)}
+vsq_in sq_in 0 pulse(0 {vdd} {quarter}n 0.1n 0.1n {2 * quarter - 0.1}n {4 * quarter}n)
+vclk_in clk_in 0 pulse(0 {vdd} {quarter}n 0.1n 0.1n {quarter - 0.1}n {2 * quarter}n)
+vtune_in tune_in 0 {vdd}
+xbsq sq_in 0 0 vdd vdd sq {BUFFER}
+xbclk clk_in 0 0 vdd vdd cmp_clk {BUFFER}
+xbtune tune_in 0 0 vdd vdd tune {BUFFER}
+rinp inp vcm 1k
+rinn inn vcm 1k
+xinmux inp inn vsq_hi vsq_lo tune sq gatep gaten vdd 0 inmux
+xunit gatep gaten outp outn vs vcm vdd 0 ota
+voutp outp held 0
+voutn outn held 0
+vramp ramp 0 {ramp}
+bcp cp 0 v=v(vcm) + v(ramp)/2
+bcn cn 0 v=v(vcm) - v(ramp)/2
+xcmp cp cn cmp_clk cmp ib_cmp vdd 0 comparator
+.control
+set wr_singlescale
+set wr_vecnames
+save cmp cmp_clk ramp gatep gaten
+tran 1n 36u 0 5n
+let gate = v(gatep) - v(gaten)
+wrdata comparator.txt v(cmp) v(cmp_clk) v(ramp) gate
+.endc
+.end
+"""
+
+
+def read_comparator(corner, folder):
+    table = measure.read_table(folder / "comparator.txt", ["time", "v(cmp)", "v(cmp_clk)", "v(ramp)", "gate"])
+    return comparator_figures(table["time"], table["v(cmp)"], table["v(cmp_clk)"], table["v(ramp)"],
+                              table["gate"], corner.vdd)
+
+
+def comparator_figures(time, out, clock, ramp, gate, vdd):
+    """Offset from the ramp's two flips, clock-to-output delay, and the square wave's delay at the gates."""
+    edges = measure.rising_edges(time, clock, vdd / 2)
+    if len(edges) < 40:
+        raise measure.MeasureError(f"{len(edges)} comparator clock edges, expected 70")
+    decisions = []
+    for edge in edges:
+        after = edge + 0.9 * CLOCK_NS * 1e-9
+        if after > time[-1]:
+            break
+        decisions.append((edge, float(np.interp(edge, time, ramp)), float(np.interp(after, time, out)) > vdd / 2))
+    flips = [(previous, current) for previous, current in zip(decisions, decisions[1:])
+             if current[0] > 4e-6 and previous[2] != current[2]]
+    rises = [pair for pair in flips if pair[1][2]]
+    falls = [pair for pair in flips if not pair[1][2]]
+    if len(rises) != 1 or len(falls) != 1:
+        raise measure.MeasureError(f"the ramp gave {len(rises)} rising and {len(falls)} falling decisions, "
+                                   "not one each: offset out of range or a noisy comparator")
+    # each flip lies between the ramp values of its two decisions
+    up = (rises[0][0][1] + rises[0][1][1]) / 2
+    down = (falls[0][0][1] + falls[0][1][1]) / 2
+    offset = (up + down) / 2
+
+    delays = []
+    for (_, _, before), (edge, _, level) in zip(decisions, decisions[1:]):
+        if level != before:
+            crossings = measure.rising_edges(time, out if level else -out, vdd / 2 if level else -vdd / 2)
+            later = [t for t in crossings if t > edge]
+            if later:
+                delays.append(later[0] - edge)
+    if not delays:
+        raise measure.MeasureError("no output transition to time")
+
+    period = 4 * CLOCK_NS * 1e-9
+    start = next((edge for edge in edges if edge > 2 * period and np.mean(
+        gate[(time > edge + 0.05 * period) & (time < edge + 0.45 * period)]) > 0), None)
+    if start is None:
+        raise measure.MeasureError("no rising square-wave edge at the gates")
+    drive_delay = measure.fundamental_delay(time, gate, start, 1 / period, 3)
+    step = float(np.percentile(gate, 95) - np.percentile(gate, 5)) / 2
+    return {"offset_v": offset, "hysteresis_v": up - down, "delay_s": float(np.mean(delays)),
+            "drive_delay_s": drive_delay, "gate_step_v": step}

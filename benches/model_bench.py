@@ -1,0 +1,116 @@
+"""The model from its block benches, its full search, and the whole filter's AC on transistors beside it."""
+
+import concurrent.futures
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import search  # noqa: E402
+import spice  # noqa: E402
+from model.build import Blocks  # noqa: E402
+from model.search import search as run_search  # noqa: E402
+
+FIXED_CODES = (0, 32, 63)
+# 3 sigma of integrator 2's offset (4.3 mV over the ac bench's ten samples at tt) and the comparator's
+# (0.89 mV by its sizing), together
+OFFSET_3SIGMA_V = 3 * (4.3e-3 ** 2 + 0.89e-3 ** 2) ** 0.5
+
+
+def tuning(corner):
+    _, folder = spice.run(corner, "path", blocks.path_deck(corner))
+    path = blocks.read_path(folder)
+    return blocks.read_unit(path, *spice.run(corner, "unit", blocks.unit_deck(corner, path)))
+
+
+def simulate_blocks(corner):
+    decks = {"integrator": blocks.integrator_deck(corner), "comparator": blocks.comparator_deck(corner)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        unit = pool.submit(tuning, corner)
+        runs = {name: pool.submit(spice.run, corner, name, deck) for name, deck in decks.items()}
+        results = {name: run.result() for name, run in runs.items()}
+        unit = unit.result()
+    return Blocks(unit=unit,
+                  integrator=blocks.read_integrator(*results["integrator"]),
+                  comparator=blocks.read_comparator(corner, results["comparator"][1]),
+                  load_f=search.LOAD_F, temp_c=corner.temp)
+
+
+def transistor_fo(corner, codes):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {code: pool.submit(search.bandpass_at, corner, code, f"filter_{code:02d}") for code in codes}
+        return {code: run.result()["fo_hz"] for code, run in runs.items()}
+
+
+def write_table(corner, table):
+    rows = ["code fo_hz q gain"] + [f"{code} {table['fo_hz'][code]:.6g} {table['q'][code]:.5g} {table['gain'][code]:.5g}"
+                                    for code in range(64)]
+    (corner.folder / "model_codes.txt").write_text("\n".join(rows) + "\n")
+
+
+def agreement_pct(model_fo, transistor):
+    return max(abs(model_fo[code] / fo - 1) * 100 for code, fo in transistor.items())
+
+
+def main():
+    corner = spice.Corner()
+    part = simulate_blocks(corner)
+    table = part.codes(measure)
+    if not np.all(np.diff(table["fo_hz"]) > 0):
+        raise spice.SimulationError("the model's f_o does not rise with the code")
+
+    write_table(corner, table)
+    found = run_search(part.plant(table))
+    code = found.code
+    transistor = transistor_fo(corner, sorted(set(FIXED_CODES) | {code}))
+
+    # test mode from every code_in, and the lock's sensitivity to the square-wave step
+    test_codes = [run_search(part.plant(table), test_en=True, code_in=start).code for start in range(64)]
+    group = [c for start, c in enumerate(test_codes) if start >> 2 == code >> 2]
+    test_error = max(measure.fo_error_pct(table["fo_hz"][c]) for c in group)
+    # from a group below the answer test mode must end at its top, and from one above at its bottom
+    wrong_way = sum(1 for start, c in enumerate(test_codes)
+                    if (start >> 2 < code >> 2 and c != start | 3) or (start >> 2 > code >> 2 and c != start & ~3))
+    steps = {scale: run_search(part.plant(table, step_scale=scale)).code for scale in (0.5, 1.5)}
+    forced = [run_search(part.plant(table, q=q, offset_v=offset)).code
+              for q in (2.4, 3.6) for offset in (-OFFSET_3SIGMA_V, OFFSET_3SIGMA_V)]
+    forced_error = max(measure.fo_error_pct(table["fo_hz"][c]) for c in forced)
+
+    print(f"unit_g_us = {1e6 * part.unit['yf'][32].real:.3f}")
+    print(f"unit_lag_deg = {np.degrees(np.angle(part.unit['yf'][32])):.3f}")
+    print(f"integrator_c_pf = {2e12 * part.integrator['y22'][0].imag / (2 * np.pi * part.frequency[0]):.3f}")
+    print(f"vsq_step_mv = {1e3 * part.unit['step'][32]:.2f}")
+    print(f"compression = {part.compression(32):.4f}")
+    print(f"cubic_ratio = {part.cubic_ratio(code):.3f}")
+    print(f"bp_offset_mv = {1e3 * part.integrator['offset_v']:.3f}")
+    print(f"cmp_offset_mv = {1e3 * part.comparator['offset_v']:.3f}")
+    print(f"cmp_delay_ns = {1e9 * part.comparator['delay_s']:.3f}")
+    print(f"sq_delay_ns = {1e9 * part.comparator['drive_delay_s']:.3f}")
+    for c in FIXED_CODES:
+        print(f"model_fo_code{c}_mhz = {table['fo_hz'][c] / 1e6:.5f}")
+        print(f"transistor_fo_code{c}_mhz = {transistor[c] / 1e6:.5f}")
+    print(f"model_code = {code}")
+    print(f"model_done_us = {found.done_us:.3f}")
+    print(f"model_fo_mhz = {table['fo_hz'][code] / 1e6:.5f}")
+    print(f"transistor_fo_at_model_code_mhz = {transistor[code] / 1e6:.5f}")
+    print(f"model_q = {table['q'][code]:.4f}")
+    print(f"model_gain = {table['gain'][code]:.4f}")
+    print(f"model_hd3_dbc = {part.hd3_dbc(code, table['fo_hz'][code]):.2f}")
+    print(f"model_noise_uvrms = {part.noise_uvrms(code):.2f}")
+    print(f"model_temp_c = {corner.temp:g}")
+    print(f"test_mode_group_worst_pct = {test_error:.4f}")
+    print(f"test_mode_direction_failures = {wrong_way}")
+    print(f"forced_q_offset_worst_pct = {forced_error:.4f}")
+    print(f"code_at_half_step = {steps[0.5]}")
+    print(f"code_at_one_and_a_half_step = {steps[1.5]}")
+    print(f"fo_trim_err_pct = {measure.fo_error_pct(table['fo_hz'][code]):.4f}")
+    print(f"fo_agree_pct = {agreement_pct(table['fo_hz'], transistor):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

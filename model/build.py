@@ -1,0 +1,139 @@
+"""The model of one part, from its block benches: f_o, Q and gain at every code, HD3, noise and the plant."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import filter as biquad
+from model.plant import Plant
+
+MID_CODE = 32
+REFERENCE_HZ = 1e6
+# the node whose common mode sits on each unit's inputs (gK takes vcm through the input mux)
+INPUT_NODES = {"gk": None, "ga1": "bp", "ga0": "lp", "gmr": "hp", "int1": "hp", "int2": "bp"}
+
+
+@dataclass
+class Blocks:
+    """What the block benches measured, as plain arrays (admittances are i_p per differential volt).
+
+    unit: gain, output and input at 1 MHz for codes 0 to 63, the square-wave step at every code,
+    the unit's DC transfer at a few codes and its output noise density at mid-code.
+    integrator: its forward, output and input admittances, the filter's node loads and the comparator
+    input over frequency at mid-code, and its DC offset.
+    comparator: threshold, delay and the square wave's delay at the gK gates.
+    """
+
+    unit: dict
+    integrator: dict
+    comparator: dict
+    load_f: float
+    temp_c: float
+
+    def __post_init__(self):
+        for key in ("yf", "yo", "yin", "step"):
+            if len(self.unit[key]) != 64:
+                raise ValueError(f"unit {key} holds {len(self.unit[key])} codes, not 64")
+        if not np.all(np.real(self.unit["yf"]) > 0):
+            raise ValueError("a unit's transconductance is not positive at every code")
+        self.frequency = np.asarray(self.integrator["frequency"], dtype=float)
+        self.reference = int(np.argmin(np.abs(self.frequency - REFERENCE_HZ)))
+        if abs(self.frequency[self.reference] / REFERENCE_HZ - 1) > 1e-6:
+            raise ValueError("the integrator sweep holds no point at 1 MHz")
+
+    # admittances at a code
+
+    def units(self, code, frequency=None):
+        f = self.frequency if frequency is None else np.asarray(frequency, dtype=float)
+
+        def at(values):
+            values = np.asarray(values)
+            return np.interp(np.log(f), np.log(self.frequency), values.real) + 1j * np.interp(
+                np.log(f), np.log(self.frequency), values.imag)
+
+        integrator = self.integrator
+        shape = at(integrator["y21"]) / integrator["y21"][self.reference]
+        gain = {role: self.gain_ratio(code, node) for role, node in INPUT_NODES.items()}
+        scale = f / REFERENCE_HZ
+
+        def unit_output(c):
+            value = self.unit["yo"][c]
+            return value.real + 1j * value.imag * scale
+
+        yin = self.unit["yin"][code]
+        output = unit_output(code)
+        loads = {"hp": at(integrator["load_hp"]), "lp": at(integrator["load_lp"]),
+                 "bp": at(integrator["load_bp"]) + at(integrator["comparator"]) + 1j * np.pi * f * self.load_f}
+        return biquad.Units(
+            frequency=f,
+            forward={role: self.unit["yf"][code] * gain[role] * shape for role in ("gk", "ga1", "ga0", "gmr")},
+            output=output,
+            input=yin.real + 1j * yin.imag * scale,
+            integrator_forward={role: at(integrator["y21"]) * gain[role] * self.code_ratio(code)
+                                for role in ("int1", "int2")},
+            integrator_output=at(integrator["y22"]) + 3 * (output - unit_output(MID_CODE)),
+            integrator_input=at(integrator["y11"]),
+            loads=loads,
+        )
+
+    def code_ratio(self, code):
+        return self.unit["yf"][code].real / self.unit["yf"][MID_CODE].real
+
+    def gain_ratio(self, code, node):
+        """A unit's G at its input node's common mode over its G at vcm."""
+        if node is None:
+            return 1.0
+        shift = self.unit["cm"][node][code]
+        shifts, table = self.unit["cm_shifts"], self.unit["g_by_cm"][code]
+        if not shifts[0] <= shift <= shifts[-1]:
+            raise ValueError(f"the {node} common mode is {1e3 * shift:.1f} mV from vcm at code {code}, "
+                             "outside the unit's sweep")
+        return np.interp(shift, shifts, table) / np.interp(0.0, shifts, table)
+
+    def response(self, code):
+        return biquad.response(self.units(code))[:, 1]
+
+    # figures at a code
+
+    def bandpass(self, code, measure):
+        return measure.bandpass(self.frequency, self.response(code))
+
+    def codes(self, measure):
+        rows = [self.bandpass(code, measure) for code in range(64)]
+        return {key: np.array([row[key] for row in rows]) for key in ("fo_hz", "q", "gain")}
+
+    def nearest_transfer(self, code):
+        codes = sorted(self.unit["transfer"])
+        return self.unit["transfer"][min(codes, key=lambda c: abs(c - code))]
+
+    def compression(self, code):
+        voltage, current = self.nearest_transfer(code)
+        return biquad.compression(voltage, current, self.unit["step"][code])
+
+    def cubic_ratio(self, code):
+        voltage, current = self.nearest_transfer(code)
+        a1, a3 = biquad.odd_fit(voltage, current, 0.15)
+        return a3 / a1
+
+    def hd3_dbc(self, code, fo_hz, amplitude=0.1):
+        ratio = biquad.hd3(self.units(code, [fo_hz]), self.units(code, [3 * fo_hz]), self.cubic_ratio(code),
+                           amplitude)
+        return 20 * np.log10(ratio)
+
+    def noise_uvrms(self, code):
+        # thermal channel noise goes with the pair's G
+        ratio = self.unit["yf"][code].real / self.unit["yf"][MID_CODE].real
+        density = self.unit["noise_density"] * np.sqrt(ratio)
+        return 1e6 * biquad.noise_rms(self.units(code), density)
+
+    # the tuner's view
+
+    def offset_v(self):
+        """What the comparator adds to bp at its decision: integrator 2's offset less its threshold."""
+        return self.integrator["offset_v"] - self.comparator["offset_v"]
+
+    def plant(self, table, code=MID_CODE, q=None, offset_v=None, step_scale=1.0):
+        square = 2 * self.unit["step"][code] * self.compression(code) * step_scale
+        return Plant(fo_hz=table["fo_hz"], q=table["q"] if q is None else q, gain=table["gain"],
+                     square_v=square, offset_v=self.offset_v() if offset_v is None else offset_v,
+                     drive_delay_s=self.comparator["drive_delay_s"])

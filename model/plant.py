@@ -1,0 +1,111 @@
+"""The filter and comparator seen by the tuner, advanced one clk period at a time."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+CLK_PERIOD_S = 250e-9
+
+
+@dataclass
+class Plant:
+    """bp = K (w/Q) s / (s^2 + (w/Q) s + w^2) of the filter input, w = 2 pi fo(code)."""
+
+    fo_hz: np.ndarray
+    q: np.ndarray
+    gain: np.ndarray
+    square_v: float
+    offset_v: float = 0.0
+    sample_delay_s: float = 0.0
+    drive_delay_s: float = 0.0
+    cm_tau_s: float = 0.0
+    state: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    cmp: int = 0
+
+    def __post_init__(self):
+        self.fo_hz = np.asarray(self.fo_hz, dtype=float)
+        self.q = np.broadcast_to(np.asarray(self.q, dtype=float), self.fo_hz.shape).copy()
+        self.gain = np.broadcast_to(np.asarray(self.gain, dtype=float), self.fo_hz.shape).copy()
+        if self.fo_hz.shape != (64,):
+            raise ValueError(f"fo_hz holds {self.fo_hz.size} codes, not 64")
+        if not (np.all(self.fo_hz > 0) and np.all(self.q > 0) and np.all(self.gain != 0)):
+            raise ValueError("fo and Q must be positive and the gain non-zero at every code")
+        if not 0 <= self.sample_delay_s < CLK_PERIOD_S or not 0 <= self.drive_delay_s < CLK_PERIOD_S:
+            raise ValueError("the sample and drive delays must lie within one clk period")
+        self.reset()
+
+    def reset(self):
+        self.state = np.zeros(2)
+        self.cmp = 0
+        self.sample = None
+        self.code = None
+        self.omega = None
+        self.drive = 0.0
+        self.sq = 0
+
+    # one clk period
+
+    def clock(self, code, sq, tune, cmp_clk_rose):
+        """Advance one clk period with the tuner's outputs as they stand after its rising edge."""
+        target = 2 * np.pi * self.fo_hz[code]
+        if self.omega is None:
+            self.omega = target
+        new_drive = (self.square_v / 2 if sq else -self.square_v / 2) if tune else 0.0
+        sampled = None
+        for start, end, drive in self._segments(new_drive):
+            if cmp_clk_rose and sampled is None and end > self.sample_delay_s >= start:
+                self._advance(code, target, self.sample_delay_s - start, drive)
+                sampled = self.state[0]
+                self._advance(code, target, end - self.sample_delay_s, drive)
+            else:
+                self._advance(code, target, end - start, drive)
+        self.drive = new_drive
+        self.sq = sq
+        if cmp_clk_rose:
+            self.sample = sampled
+            self.cmp = int(sampled + self.offset_v > 0)
+        return self.cmp
+
+    def _segments(self, new_drive):
+        delay = min(max(self.drive_delay_s, 0.0), CLK_PERIOD_S)
+        if delay > 0:
+            yield 0.0, delay, self.drive
+        yield delay, CLK_PERIOD_S, new_drive
+
+    def _advance(self, code, target, span, drive):
+        if span <= 0:
+            return
+        # after a code change the pairs' G follows its common mode with cm_tau_s
+        if self.cm_tau_s > 0:
+            self.omega = target + (self.omega - target) * np.exp(-span / self.cm_tau_s)
+        else:
+            self.omega = target
+        q, k, w = self.q[code], self.gain[code], self.omega
+        a = np.array([[-w / q, -w], [w, 0.0]])
+        b = np.array([w * k / q, 0.0])
+        self.state = step(a, b, self.state, drive, span)
+
+
+def step(a, b, x, u, span):
+    """Exact response of dx/dt = a x + b u over span with u held."""
+    n = len(x)
+    m = np.zeros((n + 1, n + 1))
+    m[:n, :n] = a * span
+    m[:n, n] = b * span
+    e = expm(m)
+    return e[:n, :n] @ x + e[:n, n] * u
+
+
+def expm(m):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = np.max(np.sum(np.abs(m), axis=1))
+    squarings = max(0, int(np.ceil(np.log2(norm))) + 1) if norm > 0 else 0
+    scaled = m / 2 ** squarings
+    result = np.eye(len(m))
+    term = np.eye(len(m))
+    for k in range(1, 20):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result

@@ -1,0 +1,94 @@
+"""Datasheet plots from the run folders of a sign-off run: bandpass response, f_o against code, noise density."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def one(root, pattern):
+    found = sorted(root.glob(pattern))
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} files match {root}/{pattern}, expected one")
+    return found[0]
+
+
+def response(path):
+    table = measure.read_table(path, ["frequency", "hr", "hi"])
+    return table["frequency"], table["hr"] + 1j * table["hi"]
+
+
+def bandpass_plot(root, out):
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for code in (0, 32, 63):
+        freq, value = response(one(root, f"model/tt/filter_{code:02d}/ac.txt"))
+        ax.semilogx(freq / 1e6, 20 * np.log10(np.abs(value)), label=f"code {code}")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("bp / input (dB)")
+    ax.set_ylim(-40, 5)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    ax.set_title("bandpass response at tt, schematic with extracted integrators", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "bandpass_tt.png", dpi=90)
+
+
+def tuning_plot(root, out):
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        table = measure.read_table(one(root, f"model/{corner}/model_codes.txt"), ["code", "fo_hz"])
+        line, = ax.plot(table["code"], table["fo_hz"] / 1e6, label=f"{corner}, model")
+        codes, fo = [], []
+        for code in (0, 32, 63):
+            freq, value = response(one(root, f"model/{corner}/filter_{code:02d}/ac.txt"))
+            codes.append(code)
+            fo.append(measure.bandpass(freq, value)["fo_hz"] / 1e6)
+        ax.plot(codes, fo, "o", color=line.get_color())
+    ax.axhline(1.0, color="gray", lw=0.8)
+    ax.set_xlabel("code")
+    ax.set_ylabel("f_o (MHz)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title("lines: model, dots: transistor AC", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "fo_code.png", dpi=90)
+
+
+def noise_plot(root, out):
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        path = one(root, f"noise/{corner}*/noise/noise_density.txt")
+        table = measure.read_table(path, ["frequency", "onoise_spectrum"])
+        ax.semilogx(table["frequency"] / 1e6, 1e9 * table["onoise_spectrum"], label=path.parent.parent.name)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("bp output noise (nV/rtHz)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "noise_density.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="folder of a signoff run that holds the bench folders")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    bandpass_plot(args.run, args.out)
+    tuning_plot(args.run, args.out)
+    noise_plot(args.run, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
