@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gmid plots dac rtl layout lock crossings mismatch drift test pytest signoff pending clean
+.PHONY: all setup gmid plots datasheet-plots dac rtl layout lock crossings mismatch drift test pytest signoff pending clean
 
 all: gmid rtl plots
 
@@ -21,6 +21,10 @@ gmid: setup
 plots: gmid layout
 	$(PY) tools/plot_gmid.py
 	$(PY) layout/integrator.py --plot doc/plots/integrator_layout.png
+
+# after `make test`: the datasheet's curves from the sign-off run's bench folders
+datasheet-plots: setup
+	$(PY) tools/plot_datasheet.py build/signoff/arbitune
 
 layout: setup
 	$(PY) layout/integrator.py

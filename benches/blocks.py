@@ -9,7 +9,7 @@ import spice
 CODES = range(64)
 TRANSFER_CODES = (0, 32, 63)
 NOISE_CODE = 32
-CM_SHIFTS = (-0.06, -0.03, -0.015, -0.005, 0.0, 0.005, 0.015)
+CM_SHIFTS = (-0.35, -0.25, -0.16, -0.1, -0.06, -0.03, -0.015, -0.005, 0.0, 0.005, 0.015, 0.03, 0.06, 0.1, 0.16, 0.25, 0.35)
 SWEEP = "dec 100 1e5 1e7"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 

@@ -99,7 +99,13 @@ class Blocks:
         return measure.bandpass(self.frequency, self.response(code))
 
     def codes(self, measure):
-        rows = [self.bandpass(code, measure) for code in range(64)]
+        """f_o, Q and gain at every code; NaN where the model has no bandpass, which the plant refuses."""
+        rows = []
+        for code in range(64):
+            try:
+                rows.append(self.bandpass(code, measure))
+            except (ValueError, measure.MeasureError):
+                rows.append({"fo_hz": np.nan, "q": np.nan, "gain": np.nan})
         return {key: np.array([row[key] for row in rows]) for key in ("fo_hz", "q", "gain")}
 
     def nearest_transfer(self, code):

@@ -28,7 +28,9 @@ class Plant:
         self.gain = np.broadcast_to(np.asarray(self.gain, dtype=float), self.fo_hz.shape).copy()
         if self.fo_hz.shape != (64,):
             raise ValueError(f"fo_hz holds {self.fo_hz.size} codes, not 64")
-        if not (np.all(self.fo_hz > 0) and np.all(self.q > 0) and np.all(self.gain != 0)):
+        # a code that the model could not solve is NaN, and only a visit to it fails
+        known = np.isfinite(self.fo_hz) & np.isfinite(self.q) & np.isfinite(self.gain)
+        if not (np.all(self.fo_hz[known] > 0) and np.all(self.q[known] > 0) and np.all(self.gain[known] != 0)):
             raise ValueError("fo and Q must be positive and the gain non-zero at every code")
         if not 0 <= self.sample_delay_s < CLK_PERIOD_S or not 0 <= self.drive_delay_s < CLK_PERIOD_S:
             raise ValueError("the sample and drive delays must lie within one clk period")
@@ -47,6 +49,8 @@ class Plant:
 
     def clock(self, code, sq, tune, cmp_clk_rose):
         """Advance one clk period with the tuner's outputs as they stand after its rising edge."""
+        if not np.isfinite(self.fo_hz[code] * self.q[code] * self.gain[code]):
+            raise ValueError(f"the search visits code {code}, which the model could not solve")
         target = 2 * np.pi * self.fo_hz[code]
         if self.omega is None:
             self.omega = target

@@ -164,3 +164,10 @@ def test_comparator_without_a_flip_fails():
     time, out, clock, ramp, gate = comparator_waves(0.0)
     with pytest.raises(measure.MeasureError):
         blocks.comparator_figures(time, np.zeros_like(out), clock, ramp, gate, 1.8)
+
+
+def test_search_refuses_an_unsolved_code():
+    plant = steps_plant()
+    plant.fo_hz[48] = np.nan
+    with pytest.raises(ValueError):
+        search(plant)

@@ -31,7 +31,7 @@ def response(path):
 def bandpass_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for code in (0, 32, 63):
-        freq, value = response(one(root, f"model/tt/filter_{code:02d}/ac.txt"))
+        freq, value = response(one(root, f"**/model/tt/filter_{code:02d}/ac.txt"))
         ax.semilogx(freq / 1e6, 20 * np.log10(np.abs(value)), label=f"code {code}")
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("bp / input (dB)")
@@ -46,11 +46,11 @@ def bandpass_plot(root, out):
 def tuning_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        table = measure.read_table(one(root, f"model/{corner}/model_codes.txt"), ["code", "fo_hz"])
+        table = measure.read_table(one(root, f"**/model/{corner}/model_codes.txt"), ["code", "fo_hz"])
         line, = ax.plot(table["code"], table["fo_hz"] / 1e6, label=f"{corner}, model")
         codes, fo = [], []
         for code in (0, 32, 63):
-            freq, value = response(one(root, f"model/{corner}/filter_{code:02d}/ac.txt"))
+            freq, value = response(one(root, f"**/model/{corner}/filter_{code:02d}/ac.txt"))
             codes.append(code)
             fo.append(measure.bandpass(freq, value)["fo_hz"] / 1e6)
         ax.plot(codes, fo, "o", color=line.get_color())
@@ -67,7 +67,7 @@ def tuning_plot(root, out):
 def noise_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        path = one(root, f"noise/{corner}*/noise/noise_density.txt")
+        path = one(root, f"**/noise/{corner}*/noise/noise_density.txt")
         table = measure.read_table(path, ["frequency", "onoise_spectrum"])
         ax.semilogx(table["frequency"] / 1e6, 1e9 * table["onoise_spectrum"], label=path.parent.parent.name)
     ax.set_xlabel("frequency (MHz)")
