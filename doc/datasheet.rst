@@ -76,7 +76,7 @@ Ports
 Characteristics
 ---------------
 
-The figures are from the sign-off run quoted in the README: transistors on the schematic, both integrators from the extracted layout (capacitance only), and the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
+The figures are from the sign-off runs quoted in the README: transistors on the schematic, both integrators from the extracted layout (capacitance only), and the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +161,107 @@ Over ten fixed-seed mismatch samples at tt, Q ranges from 2.93 to 3.31, the peak
 
 The crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V with low passives) trim to 2.31% and 2.46% (crossings run with the common-mode amplifier's earlier 1.35 Mohm load, extracted integrators), with Q of 2.82 and 3.34 and a peak gain of 0.93 and 1.118. Code 63 reaches only 1.059 MHz at the first of them, four codes above its lock, and 2.385 MHz at the second.
 
+Tuning model
+------------
+
+The Python model in model/ predicts what the tuner will find from short block benches, so that the search can be studied over corners, mismatch and stress cases in seconds. The model bench (benches/model_bench.py) simulates the blocks at the corner or mismatch sample it is given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block bench
+     - what it gives the model
+   * - tuning path with the filter's fourteen units, each at its node's common mode, over codes 0 to 63
+     - vs, vcm, vsq_hi - vsq_lo and the hp, bp and lp common modes at every code
+   * - one unit on an ideal copy of each code's vs and vcm
+     - G at every code and input common mode, the admittances at 1 MHz, the DC transfer for the cubic term and compression, and the output noise density
+   * - one integrator at mid-code with the filter's node loads and the comparator input
+     - forward, output and input admittances from 0.1 to 10 MHz, the integrating capacitance, integrator 2's offset
+   * - the square wave through inmux into one unit, and the comparator on a slow ramp
+     - the square wave's delay at the gK gates, the comparator's threshold and clock-to-output delay
+
+The filter is then the three node equations of hp, bp and lp, with each unit's G taken at its input node's common mode. Their solution gives f_o, Q and the peak gain at every code, the third harmonic from each unit's cubic term, and the output noise from each unit's current noise. The plant that the tuner sees is the biquad of that f_o, Q and gain, driven by the square wave with the unit's compression at its step, advanced exactly over each clock period and sampled at the comparator's edges with integrator 2's offset less the comparator's threshold. The search itself is a cycle-by-cycle copy of rtl/tuner.sv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model bench)
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+   * - model f_o at codes 0, 32 and 63 (MHz)
+     - 0.299, 0.964, 1.577
+     - 0.220, 0.762, 1.334
+     - 0.397, 1.223, 1.852
+     -
+   * - transistor f_o at the same codes, whole filter by AC (MHz)
+     - 0.296, 0.961, 1.577
+     - 0.217, 0.758, 1.331
+     - 0.394, 1.220, 1.857
+     -
+   * - model_agreement, worst over those codes and the model's lock code (%)
+     - 1.12
+     - 1.58
+     - 0.95
+     - 2
+   * - code after the model's full search (transistor trim bench in brackets)
+     - 34 (34)
+     - 45 (45)
+     - 23 (23)
+     -
+   * - f_o error after the model's full search (%)
+     - 0.61
+     - 0.61
+     - 0.02
+     - 4
+   * - model Q and peak gain at that code
+     - 3.08, 1.028
+     - 2.98, 0.991
+     - 3.21, 1.071
+     -
+   * - model HD3 at 200 mVpp (dBc) and noise from 0.5 to 2 MHz at the corner's temperature (uVrms)
+     - -71.9, 144.8
+     - -73.7, 114.8
+     - -69.7, 181.7
+     -
+
+Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.07 to 1.46% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.5 to +1.9 mV in the samples' block benches. The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
+
+Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 4.32% from 1 MHz, against 2.70% at tt and 2.54% at fast_hot. Test mode from each of the 64 start codes keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all three corners (``test_mode_direction_failures`` is 0).
+
+Tuner logic
+-----------
+
+rtl/tuner.sv is checked by a cocotb testbench in Icarus with the model's plant answering the comparator (tests/logic/). It compares the code of every full search with the model's, runs test mode from each of the 64 start codes, pulses rst_n in mid-search and drives the comparator to follow sq and its inverse. A separate Icarus test drives every input to X and then asserts reset. The logic is placed and routed by the stock OpenROAD flow on sky130hd (flow/).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - failed checks of the logic testbench
+     - 0 of 536
+   * - reset release to done
+     - 75.875 us
+   * - outputs unknown after reset
+     - 0
+   * - standard cells, of which flip-flops, and cell area
+     - 197, 31, 2040 um2 on a die of 67.3 by 67.3 um
+   * - routing DRC and antenna violations
+     - 0 and 0
+   * - worst setup and hold slack, slow corner (ss, 100 C, 1.60 V, maximum RC), 5% derate
+     - 195.97 ns and 0.77 ns
+   * - worst setup and hold slack, fast corner (ff, -40 C, 1.95 V, minimum RC), 5% derate
+     - 198.48 ns and 0.18 ns
+
+rst_n is timed as a synchronous input, so its release must come from logic clocked by clk.
+
+Drift and repeat search
+-----------------------
+
+The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift``, schematic with the integrator extracted), f_o moves 7.5 to 16.0% over -40 to 105 C and 5.4 to 6.3% over 1.7 to 1.9 V, which is about 0.08 to 0.11% a degree and 2.3 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, which with a trim error below 0.7% (trim bench, nominal corners) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
+
 Layout
 ------
 
@@ -193,9 +294,9 @@ Limitations
 
 The following are open and listed in signoff/pending:
 
-- With the code frozen, f_o drifts with temperature and supply after the search, so the search must be repeated by an rst_n pulse after a large change. The largest change allowed is not yet set, because the drift bench is not built for this design.
+- With the code frozen, f_o drifts with temperature and supply after the search, so the search must be repeated by an rst_n pulse (see Drift and repeat search). No compensated R_B could be shown in simulation, and the supply share alone is 5 to 6%.
 - Under mismatch at fast_hot, Q reaches 3.78 in one of ten samples and the peak gain exceeds 1 dB in most of them.
-- Integrator 2's DC offset at bp is about 4.3 mV at one sigma, three times what the lock's dead zone allows together with the comparator.
+- Integrator 2's DC offset at bp is about 4.3 mV at one sigma, three times what the lock's dead zone allows together with the comparator. The model takes both offsets, but no common limit is set.
 - At fast_hot one PMOS cascode of the hp load units is in triode at DC, and at the current peaks of a 200 mVpp input some mirror devices leave saturation at every corner. HD3 stays within its limit.
 - The bp common-mode loop's time constant at the lowest codes that a search visits at the fast corners is 1.2 to 1.7 us rather than 1 us.
-- The Python model, the tuner's own bench, its reset test and its flow are not built yet.
+- The model's stress search at slow_cold misses 4%, and its plant leaves out the common mode's settling after each step.

@@ -191,6 +191,15 @@ Operating point per code
 f_o at code 0 off by 6.8%
    At tt the model read 0.316 MHz at code 0 against the filter's 0.296 MHz, and 0.967 against 0.961 MHz at code 32 (model bench, extracted integrators). Cause: the nodes' common modes. At code 0 an operating point of the core puts hp 47.6 mV, bp 4.4 mV and lp 3.0 mV below vcm, and a unit's G there falls by about 1.1% a millivolt of input common mode (a 47.5 mV shift halves it). Fix: the tuning-path bench holds the filter's units at their nodes' common modes with each node's differential held near zero, and each unit's G is taken at its input node's common mode. The model then reads 0.299, 0.964 and 1.577 MHz at codes 0, 32 and 63 against 0.296, 0.961 and 1.577 MHz, 1.12% at worst.
 
+Node common modes of a mismatch sample at the lowest codes
+   In the model bench's twenty samples at tt, the node common-mode bench put bp 239 mV above vcm at code 0 in sample 1 and 534 mV in sample 7, and 15.7 mV in sample 3, beyond the unit's sweep of input common mode, so those runs failed, and in sample 4 the model's response at one code was no bandpass (phase 158 degrees at the peak). Cause: at the lowest codes the units' currents are small and the common-mode amplifier's range does not cover a sample's current mismatch, so the node drifts until the next stage's G moves with it. Fix in the model: the unit's G is swept over 0.35 V of input common mode either side, and a code that the model cannot solve is left out of its table, which fails a run only if a search visits it (model bench: ``model_codes_unsolved``). Whether the transistor filter drifts as far at code 0 is not measured.
+
+No operating point at code 0 in a sample
+   In sample 9 the transistor core found no operating point at code 0 (gmin and source stepping both failed). Fix: a mismatch sample compares the model with the filter at the model's lock code only (``fo_agree_at_code_pct``), and model_agreement is judged at the three corners' nominal runs.
+
+A sample's model is not that sample's filter
+   The block benches draw their own mismatch, so a sample's model is a part like the sample rather than the sample itself. Over the twenty samples at tt the model's search ended 0.10 to 1.46% from 1 MHz (``fo_trim_err_pct``), while the transistor filter at the model's code read 0.920 to 1.129 MHz (model bench in ``signoff sim``, samples 1 to 20 except 4, 7 and 9, which failed as described above before the fixes).
+
 Drift with a frozen code
 ------------------------
 
@@ -264,3 +273,6 @@ CI time
 -------
 
 The ``.ci/run`` of a fresh clone that made the README's figures took 70 minutes on 8 cores, with other simulations of the same session sharing the machine for its first 25 minutes. The bench folders give these wall times: lock 54 minutes at tt and 35 at slow_cold and fast_hot, trim and power 40 each, hd3 7 to 8, ac 4 to 6 a sample, margins 2 to 6, bias_start 4, noise 2 to 3, vsbuf_loop and cmfb_loop 1 to 2, integrator_phase under one. A full-search transient alone takes about 28 minutes of one core and a test-mode transient about 13, and a larger maximum time step did not shorten them (9.5 minutes for 38 us at tt with 10 ns and with 25 ns), so the aim of 30 minutes is not met.
+
+In the first fresh-clone run of the release that added the model, the model bench took about 4 minutes a run alone and 7 to 8 minutes a run beside the other benches, most of it in the node common-mode sweep, and its twenty samples at tt made the run's longest bench group together with lock and trim. That run was stopped after 63 minutes, because the pending list still held fo_trim_model, which its samples met; the flow took 2 minutes and the logic and reset benches under one.
+

@@ -20,7 +20,7 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model, the logic bench, the reset test and the flow are not built yet, so their rows are not measured.
+Every figure below comes from `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The transistor rows are those of the fresh-clone run of the previous circuit release, whose netlists this release leaves unchanged. The model, logic, reset and flow rows come from a fresh-clone run of this release whose model, logic, reset and flow benches finished before the run was stopped to correct the pending list, so this release has no complete CI verdict recorded yet.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,16 @@ Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signo
 | integrator excess phase (project stretch row) | within 0.35 deg | +0.09 | +0.37 | -0.16 | integrator_phase | stretch missed |
 | untrimmed f_o at code 32 | | 0.961 MHz | 0.758 MHz | 1.220 MHz | trim | |
 | f_o at codes 0 and 63 | | 0.296, 1.577 MHz | 0.217, 1.331 MHz | 0.394, 1.857 MHz | trim | |
+| model_agreement, model f_o against the filter's AC at codes 0, 32, 63 and the model's code | at most 2% | 1.12% | 1.58% | 0.95% | model | met |
+| fo_trim_model, f_o error after the model's full search | at most 4% | 0.61% (code 34); 0.07 to 1.46% over 20 samples | 0.61% (code 45) | 0.02% (code 23) | model | met |
+| model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 2.70% | 4.32% | 2.54% | model | missed at slow_cold |
+| logic_bench, failed checks of the tuner's cocotb bench | 0 | 0 of 536 | | | logic | met |
+| done_time, reset release to done around the model | at most 100 us | 75.875 us | | | logic | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | reset | met |
+| flow_violations, routing DRC and antenna | 0 | 0 | | | flow | met |
+| setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | slow 195.97 and 0.77 ns, fast 198.48 and 0.18 ns | | | flow | met |
 
-The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. Both planted faults are caught. The verdict of the arbitune run is SIGNOFF OPEN: every failed item stands in signoff/pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.77 to 3.09 over ten samples at slow_cold and from 3.09 to 3.78 at fast_hot, where one sample exceeds 3.6 and the peak gain reaches 1.21, so that item is open too.
+The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. The arbitune verdict of the previous release was SIGNOFF OPEN with every failed item pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.77 to 3.09 over ten samples at slow_cold and from 3.09 to 3.78 at fast_hot, where one sample exceeds 3.6 and the peak gain reaches 1.21, so that item is open too.
 
 ## Ports
 
@@ -61,7 +69,7 @@ The drawn integrator passes `signoff run signoff/integrator.toml` in the same ru
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with d_cosim), Icarus Verilog, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. gdstk, NumPy, matplotlib and pytest come from PyPI into build/venv. Only a run whose last line reads SIGNOFF PASS is signed off. Any other verdict leaves the items listed in signoff/pending open.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 (with d_cosim), Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. gdstk, NumPy, matplotlib, pytest and cocotb come from PyPI into build/venv. Only a run whose last line reads SIGNOFF PASS is signed off. Any other verdict leaves the items listed in signoff/pending open.
 
 On a fresh machine, the first command sets up the Python environment, compiles the tuner, draws the integrator and runs the main job: the whole search on transistors at the typical corner, which prints the code reached, the done time and f_o. The second runs every test: pytest, then `signoff run` on each configuration in signoff/ (arbitune, and integrator for the drawn cell), then the pending list.
 
@@ -70,7 +78,7 @@ On a fresh machine, the first command sets up the Python environment, compiles t
 
 `.ci/run` installs what is missing and calls `make test`.
 
-Two longer runs are make targets outside CI, whose results are recorded in doc/design_notes.rst once run: `make crossings` runs each block's shortest bench and the trim bench at the crossings of the supply, temperature and process ranges (benches/crossings.toml), and `make mismatch` runs the ten mismatch samples of the ac bench at slow_cold and fast_hot.
+Three longer runs are make targets outside CI, whose results are recorded in doc/design_notes.rst once run: `make crossings` runs each block's shortest bench and the trim bench at the crossings of the supply, temperature and process ranges (benches/crossings.toml), `make mismatch` runs the ten mismatch samples of the ac bench at slow_cold and fast_hot, and `make drift` trims at slow_cold, tt and fast_hot and then measures f_o with the code frozen from -40 to 105 C and 1.7 to 1.9 V (benches/drift.toml).
 
 ## Layout of the repository
 
@@ -78,11 +86,13 @@ Two longer runs are make targets outside CI, whose results are recorded in doc/d
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
 | layout/ | integrator.py, the gdstk script of the drawn integrator |
+| model/ | the Python model: the filter's node equations, the plant that the tuner sees, and the search |
+| flow/ | the OpenROAD flow of the tuner on sky130hd, its SDC and its timing scripts |
 | rtl/ | tuner.sv |
 | benches/ | ngspice decks and the Python command benches, with the measurement routines |
 | tools/ | gm/ID tables from ngspice sweeps, and their plot |
 | signoff/ | the configuration, the locked limits' copy and the pending list |
-| tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
+| tests/ | pytest, logic/ for the tuner's cocotb bench and reset test, cases/ for inputs written here and faults/ for the planted faults |
 | doc/ | datasheet, design review table, design notes and plots |
 
-doc/plots/gmid.png is generated by tools/plot_gmid.py from the tables that tools/gmid.py writes into build/gmid, doc/plots/integrator_layout.png by layout/integrator.py (`make plots`), and spice/dac.spice by tools/dac_netlist.py (`make dac`). A test checks that the committed netlist equals its generator's output.
+doc/plots/bandpass_tt.png, fo_code.png and noise_density.png are generated by tools/plot_datasheet.py from the bench folders of a sign-off run (`make datasheet-plots` after `make test`). doc/plots/gmid.png is generated by tools/plot_gmid.py from the tables that tools/gmid.py writes into build/gmid, doc/plots/integrator_layout.png by layout/integrator.py (`make plots`), and spice/dac.spice by tools/dac_netlist.py (`make dac`). A test checks that the committed netlist equals its generator's output.
