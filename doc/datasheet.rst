@@ -76,7 +76,7 @@ Ports
 Characteristics
 ---------------
 
-The figures are from the sign-off runs quoted in the README: transistors on the schematic, both integrators from the extracted layout (capacitance only), and the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
+The figures are from the sign-off run quoted in the README: transistors on the schematic, both integrators from the extracted layout (capacitance only), and the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,12 @@ The figures are from the sign-off runs quoted in the README: transistors on the 
 
 Over ten fixed-seed mismatch samples at tt, Q ranges from 2.93 to 3.31, the peak gain from 0.987 to 1.049, bp and lp stay within 5.7 mV of vcm, hp within 50 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.5 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators) give Q from 3.09 to 3.78 and a peak gain from 1.04 to 1.21, and ten at slow_cold give Q from 2.77 to 3.09. The search's power is the average over reset release to done, and step 2 (code 48 at tt) draws 1.098 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
 
+The bandpass response at codes 0, 32 and 63 at tt and the output noise density at 105 C come from the same run (model and noise benches, transistor AC and .noise).
+
+.. image:: plots/bandpass_tt.png
+
+.. image:: plots/noise_density.png
+
 The crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V with low passives) trim to 2.31% and 2.46% (crossings run with the common-mode amplifier's earlier 1.35 Mohm load, extracted integrators), with Q of 2.82 and 3.34 and a peak gain of 0.93 and 1.118. Code 63 reaches only 1.059 MHz at the first of them, four codes above its lock, and 2.385 MHz at the second.
 
 Tuning model
@@ -227,6 +233,8 @@ The filter is then the three node equations of hp, bp and lp, with each unit's G
      -
 
 Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.07 to 1.46% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.5 to +1.9 mV in the samples' block benches. The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
+
+.. image:: plots/fo_code.png
 
 Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 4.32% from 1 MHz, against 2.70% at tt and 2.54% at fast_hot. Test mode from each of the 64 start codes keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all three corners (``test_mode_direction_failures`` is 0).
 
