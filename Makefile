@@ -45,9 +45,11 @@ CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_high,sf_low,fs_high,fs_low
 CROSSING_BENCHES := vsbuf_loop cmfb_loop bias_start integrator_phase trim
 
 # outside CI: each block's shortest bench and the trim bench at the crossings of the ranges
+# three corners at a time, because each trim run holds three whole-circuit transients of about
+# 0.7 GB each, and seven together ran this 24 GB machine out of memory
 crossings: setup rtl layout
 	mkdir -p build/crossings
-	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/run \
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/crossings/run \
 		2>&1 | tee build/crossings/record.txt
 
 # outside CI: the ten mismatch samples of the ac bench at the slow and fast corners

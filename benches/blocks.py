@@ -28,11 +28,11 @@ bloadp loadp 0 v=v(vcm)
 bloadn loadn 0 v=v(vcm)"""
 
 
-def tuning_path(corner, code=None, units=1):
-    """At a fixed code, or with the bits from v(code) where code is None."""
-    if code is None:
+def tuning_path(corner, code=None, units=1, levels=None):
+    """At a fixed code, or with the bits from v(code) where code is None, or from the given bit sources."""
+    if levels is None and code is None:
         levels = f"vcode code 0 dc {NOISE_CODE}\n{code_bits(corner)}"
-    else:
+    elif levels is None:
         levels = "\n".join(f"vc{bit} c{bit} 0 dc {corner.vdd if code >> bit & 1 else 0}" for bit in range(6))
     loads = "\n".join(f"xload{index} vcm vcm loadp loadn vs vcm vdd 0 ota" for index in range(14 - units))
     return TUNING_PATH.format(codes=levels, loads=loads)
@@ -359,3 +359,138 @@ def comparator_figures(time, out, clock, ramp, gate, vdd):
     step = float(np.percentile(gate, 95) - np.percentile(gate, 5)) / 2
     return {"offset_v": offset, "hysteresis_v": up - down, "delay_s": float(np.mean(delays)),
             "drive_delay_s": drive_delay, "gate_step_v": step}
+
+
+# node common modes over the search's code steps
+
+SETTLE_CODES = (32, 16, 24, 20, 22, 23, 39, 47, 43, 45, 44)
+SETTLE_START_S = 2e-6
+SETTLE_HOLD_S = 8e-6
+SETTLE_EDGE_S = 1e-9
+# the fit skips the edge's fast kick, which the integrators' zero resistors and the
+# direct sense carry away within tens of ns
+SETTLE_SKIP_S = 50e-9
+# a node settles in two parts: the amplifier's or the direct sense's fast recovery within a
+# microsecond, and a slow drift of a fraction of a millivolt over the search's settle time
+SETTLE_PARTS = {"fast": (10e-9, 0.7e-6), "slow": (0.7e-6, 20e-6)}
+
+HP_BP_NODES = """* the summer onto hp on its own direct sense, and integrator 1 onto bp with its amplifier
+xgk vcm vcm hpp hpn vs vcm vdd 0 ota
+xga1 bpn bpp hpp hpn vs vcm vdd 0 ota
+xga0a vcm vcm hpp hpn vs vcm vdd 0 ota
+xga0b vcm vcm hpp hpn vs vcm vdd 0 ota
+xga0c vcm vcm hpp hpn vs vcm vdd 0 ota
+xgmra hpn hpp hpp hpn vs vcm vdd 0 ota
+xgmrb hpn hpp hpp hpn vs vcm vdd 0 ota
+xgmrc hpn hpp hpp hpn vs vcm vdd 0 ota
+xint1 hpp hpn bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
+xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vdd 0 cmamp
+vlpp lpp held 0
+vlpn lpn held 0
+vlps lp_sense 0 0.5
+rhp hpp hpn 1k
+rbp bpp bpn 1k"""
+
+LP_NODES = """* integrator 2 onto lp with its amplifier, and the three ga0 inputs on lp
+xint2 vcm vcm lpp lpn lp_sense lp_senseref vs vcm vdd 0 integrator
+xcmlp lpp lpn vcm lp_sense lp_senseref ib_cm2 vdd 0 cmamp
+xga0a lpn lpp loadp loadn vs vcm vdd 0 ota
+xga0b lpn lpp loadp loadn vs vcm vdd 0 ota
+xga0c lpn lpp loadp loadn vs vcm vdd 0 ota
+vhpp hpp held 0
+vhpn hpn held 0
+vbpp bpp held 0
+vbpn bpn held 0
+vbps bp_sense 0 0.5
+rlp lpp lpn 1k"""
+
+# no deck holds both integrators with the summer, because the filter's own AC is what the model is judged by
+SETTLE_DECKS = {"hp_bp": (HP_BP_NODES, 11, ("hp", "bp")), "lp": (LP_NODES, 6, ("lp",))}
+
+
+def settle_stop_s(codes=SETTLE_CODES):
+    return SETTLE_START_S + (len(codes) - 1) * SETTLE_HOLD_S
+
+
+def step_bits(corner, codes=SETTLE_CODES):
+    """c5 to c0 through codes, one step every SETTLE_HOLD_S from SETTLE_START_S."""
+    lines = []
+    for bit in range(6):
+        def level(code):
+            return corner.vdd if code >> bit & 1 else 0
+
+        points = [f"0 {level(codes[0])}"]
+        for index, (before, after) in enumerate(zip(codes, codes[1:])):
+            edge = SETTLE_START_S + index * SETTLE_HOLD_S
+            points += [f"{edge:.6g} {level(before)}", f"{edge + SETTLE_EDGE_S:.6g} {level(after)}"]
+        lines.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def settle_deck(corner, name):
+    nodes, units, probes = SETTLE_DECKS[name]
+    saves = " ".join(["vcm"] + [f"{node}{side}" for node in probes for side in "pn"])
+    lets = "\n".join(f"let {node} = (v({node}p) + v({node}n))/2 - v(vcm)" for node in probes)
+    return f"""common modes of {" and ".join(probes)} over the search's code steps
+{corner.includes("spice/filter.spice")}
+{tuning_path(corner, units=units, levels=step_bits(corner))}
+{nodes}
+xloads hpp hpn bpp bpn lpp lpn bp_sense lp_sense vs 0 filter_loads
+.control
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran 5n {settle_stop_s():.6g} 0 20n
+{lets}
+wrdata settle_{name}.txt {" ".join(probes)}
+.endc
+.end
+"""
+
+
+def read_settle(folder, name):
+    probes = SETTLE_DECKS[name][2]
+    table = measure.read_table(folder / f"settle_{name}.txt", ["time", *probes])
+    time = table["time"]
+    if np.any(np.diff(time) <= 0) or time[-1] < settle_stop_s() * (1 - 1e-6):
+        raise measure.MeasureError(f"settle_{name}.txt: the transient does not run to {settle_stop_s() * 1e6:g} us")
+    return {node: settle_steps(time, table[node]) for node in probes}
+
+
+def settle_steps(time, cm, codes=SETTLE_CODES):
+    """Each step's final value, and for its fast and slow parts the error against that value, the
+    kick that the step added to what the last step left, and the time constant, from
+    cm = final + sum of error exp(-(t - edge)/tau) over the hold."""
+    steps = []
+    left = np.zeros(len(SETTLE_PARTS))
+    for index, (before, after) in enumerate(zip(codes, codes[1:])):
+        edge = SETTLE_START_S + index * SETTLE_HOLD_S
+        window = (time > edge + SETTLE_SKIP_S) & (time <= edge + SETTLE_HOLD_S)
+        if np.count_nonzero(window) < 20:
+            raise measure.MeasureError(f"{np.count_nonzero(window)} points in the hold after code {after}")
+        # the solver's steps crowd the edge, so the fit weighs an even grid in time
+        grid = np.linspace(SETTLE_SKIP_S, SETTLE_HOLD_S, 400)
+        final, error, tau = exponential_fit(grid, np.interp(edge + grid, time[window], cm[window]))
+        # a time constant at the end of its part's range is a bound, not a fit
+        resolved = np.array([low < t < high for t, (low, high) in zip(tau, SETTLE_PARTS.values())])
+        steps.append({"before": before, "after": after, "final_v": final, "error_v": error,
+                      "kick_v": error - left, "tau_s": tau, "resolved": resolved})
+        left = error * np.exp(-SETTLE_HOLD_S / tau)
+    return steps
+
+
+def exponential_fit(time, value):
+    """final, errors and time constants of value = final + sum of error exp(-time/tau) over the
+    parts of SETTLE_PARTS, least squares over each part's range of tau."""
+    def fit(taus):
+        basis = np.column_stack([np.ones_like(time)] + [np.exp(-time / tau) for tau in taus])
+        coefficients = np.linalg.lstsq(basis, value, rcond=None)[0]
+        return float(np.sum((basis @ coefficients - value) ** 2)), coefficients
+
+    grids = [np.geomspace(low, high, 40) for low, high in SETTLE_PARTS.values()]
+    best = min(((fast, slow) for fast in grids[0] for slow in grids[1]), key=lambda taus: fit(taus)[0])
+    fine = [np.geomspace(max(tau / 1.15, low), min(tau * 1.15, high), 11)
+            for tau, (low, high) in zip(best, SETTLE_PARTS.values())]
+    best = min(((fast, slow) for fast in fine[0] for slow in fine[1]), key=lambda taus: fit(taus)[0])
+    coefficients = fit(best)[1]
+    return float(coefficients[0]), coefficients[1:], np.array(best)

@@ -25,20 +25,8 @@ def frozen_deck(corner, code, temp, vdd):
     # the overrides follow the header, and ngspice keeps the last .temp and .param vdd,
     # so the corner's process and passives stay while the kit's models see temp
     overrides = f".temp {temp:g}\n.param vdd={vdd:g}"
-    return search.core_bench(corner, code, extra=overrides) + """
-.control
-ac dec 100 1e5 1e7
-let response = v(bpp) - v(bpn)
-let hr = real(response)
-let hi = imag(response)
-set wr_singlescale
-set wr_vecnames
-wrdata ac.txt hr hi
-let supply_v = @vsupply[dc]
-echo "supply_v = $&supply_v"
-.endc
-.end
-"""
+    supply = 'let supply_v = @vsupply[dc]\necho "supply_v = $&supply_v"\n'
+    return search.core_bench(corner, code, extra=overrides) + search.ac_control(extra=supply)
 
 
 def analysis_temperatures(log):

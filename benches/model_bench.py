@@ -30,15 +30,20 @@ def tuning(corner):
 
 def simulate_blocks(corner):
     decks = {"integrator": blocks.integrator_deck(corner), "comparator": blocks.comparator_deck(corner)}
+    decks.update({f"settle_{name}": blocks.settle_deck(corner, name) for name in blocks.SETTLE_DECKS})
+    # three at a time, because a model run may share the machine with seven others and each deck holds about 0.6 GB
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         unit = pool.submit(tuning, corner)
         runs = {name: pool.submit(spice.run, corner, name, deck) for name, deck in decks.items()}
         results = {name: run.result() for name, run in runs.items()}
         unit = unit.result()
+    settle = {}
+    for name in blocks.SETTLE_DECKS:
+        settle.update(blocks.read_settle(results[f"settle_{name}"][1], name))
     return Blocks(unit=unit,
                   integrator=blocks.read_integrator(*results["integrator"]),
                   comparator=blocks.read_comparator(corner, results["comparator"][1]),
-                  load_f=search.LOAD_F, temp_c=corner.temp)
+                  load_f=search.LOAD_F, temp_c=corner.temp, settle=settle)
 
 
 def transistor_fo(corner, codes):
@@ -51,6 +56,17 @@ def write_table(corner, table):
     rows = ["code fo_hz q gain"] + [f"{code} {table['fo_hz'][code]:.6g} {table['q'][code]:.5g} {table['gain'][code]:.5g}"
                                     for code in range(64)]
     (corner.folder / "model_codes.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_steps(corner, settle):
+    rows = ["node part before after final_mv error_mv kick_mv tau_us"]
+    for node, steps in settle.items():
+        for step in steps:
+            for index, name in enumerate(blocks.SETTLE_PARTS):
+                rows.append(f"{node} {name} {step['before']} {step['after']} {1e3 * step['final_v']:.4f} "
+                            f"{1e3 * step['error_v'][index]:.4f} {1e3 * step['kick_v'][index]:.4f} "
+                            f"{1e6 * step['tau_s'][index]:.4f}")
+    (corner.folder / "model_settle.txt").write_text("\n".join(rows) + "\n")
 
 
 def agreement_pct(model_fo, transistor):
@@ -67,7 +83,10 @@ def main():
     unsolved = [c for c in range(64) if not np.isfinite(table["fo_hz"][c])]
 
     write_table(corner, table)
-    found = run_search(part.plant(table))
+    settling = part.settling(table, measure)
+    write_steps(corner, part.settle)
+    unsettled = run_search(part.plant(table))
+    found = run_search(part.plant(table, settling=settling))
     code = found.code
     # a mismatch sample's core can find no operating point at the lowest codes, so a sample compares
     # the model with the filter at the model's own code only
@@ -76,14 +95,15 @@ def main():
 
     # test mode from every code_in, and the lock's sensitivity to the square-wave step
     solved_groups = [start for start in range(64) if all(c not in unsolved for c in range(start & ~3, (start | 3) + 1))]
-    test_codes = {start: run_search(part.plant(table), test_en=True, code_in=start).code for start in solved_groups}
+    test_codes = {start: run_search(part.plant(table, settling=settling), test_en=True, code_in=start).code
+                  for start in solved_groups}
     group = [c for start, c in test_codes.items() if start >> 2 == code >> 2]
     test_error = max(measure.fo_error_pct(table["fo_hz"][c]) for c in group)
     # from a group below the answer test mode must end at its top, and from one above at its bottom
     wrong_way = sum(1 for start, c in test_codes.items()
                     if (start >> 2 < code >> 2 and c != start | 3) or (start >> 2 > code >> 2 and c != start & ~3))
-    steps = {scale: run_search(part.plant(table, step_scale=scale)).code for scale in (0.5, 1.5)}
-    forced = [run_search(part.plant(table, q=q, offset_v=offset)).code
+    steps = {scale: run_search(part.plant(table, step_scale=scale, settling=settling)).code for scale in (0.5, 1.5)}
+    forced = [run_search(part.plant(table, q=q, offset_v=offset, settling=settling)).code
               for q in (2.4, 3.6) for offset in (-OFFSET_3SIGMA_V, OFFSET_3SIGMA_V)]
     forced_error = max(measure.fo_error_pct(table["fo_hz"][c]) for c in forced)
 
@@ -104,6 +124,14 @@ def main():
             print(f"transistor_fo_code{c}_mhz = {transistor[c] / 1e6:.5f}")
     print(f"model_fo_inversions = {inversions}")
     print(f"model_codes_unsolved = {len(unsolved)}")
+    for node in ("hp", "bp", "lp"):
+        for index, name in enumerate(blocks.SETTLE_PARTS):
+            print(f"cm_step_{node}_{name}_mv_per_code = {1e3 * settling.kick_v_per_code[node][index, code]:.4f}")
+            print(f"cm_tau_{node}_{name}_us = {1e6 * settling.tau_s[node][index, code]:.3f}")
+            print(f"cm_tau_{node}_{name}_code16_us = {1e6 * settling.tau_s[node][index, 16]:.3f}")
+        print(f"cm_sensitivity_{node}_pct_per_mv = {0.1 * settling.sensitivity[node][code]:.4f}")
+    print(f"model_code_unsettled = {unsettled.code}")
+    print(f"model_fo_unsettled_mhz = {table['fo_hz'][unsettled.code] / 1e6:.5f}")
     print(f"model_code = {code}")
     print(f"model_done_us = {found.done_us:.3f}")
     print(f"model_fo_mhz = {table['fo_hz'][code] / 1e6:.5f}")

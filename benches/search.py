@@ -45,8 +45,9 @@ xcore inp inn bpp bpn vcm sq tune cmp_clk cmp c5 c4 c3 c2 c1 c0 vdd 0 core
 {extra}"""
 
 
-def core_ac(corner, code, name, sweep="dec 100 1e5 1e7", load_f=LOAD_F):
-    deck = core_bench(corner, code, load_f) + f"""
+def ac_control(sweep="dec 100 1e5 1e7", extra=""):
+    """The bp response into ac.txt, then any further control lines."""
+    return f"""
 .control
 ac {sweep}
 let response = v(bpp) - v(bpn)
@@ -55,9 +56,13 @@ let hi = imag(response)
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt hr hi
-.endc
+{extra}.endc
 .end
 """
+
+
+def core_ac(corner, code, name, sweep="dec 100 1e5 1e7", load_f=LOAD_F):
+    deck = core_bench(corner, code, load_f) + ac_control(sweep)
     _, folder = spice.run(corner, name, deck)
     table = measure.read_table(folder / "ac.txt", ["frequency", "hr", "hi"])
     return table["frequency"], table["hr"] + 1j * table["hi"]

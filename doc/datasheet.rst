@@ -185,8 +185,10 @@ The Python model in model/ predicts what the tuner will find from short block be
      - forward, output and input admittances from 0.1 to 10 MHz, the integrating capacitance, integrator 2's offset
    * - the square wave through inmux into one unit, and the comparator on a slow ramp
      - the square wave's delay at the gK gates, the comparator's threshold and clock-to-output delay
+   * - the summer with integrator 1 and its amplifier, and integrator 2 with its amplifier and the ga0 inputs, stepped through ten codes of a search
+     - each node's common-mode kick per code of step and its fast and slow time constants
 
-The filter is then the three node equations of hp, bp and lp, with each unit's G taken at its input node's common mode. Their solution gives f_o, Q and the peak gain at every code, the third harmonic from each unit's cubic term, and the output noise from each unit's current noise. The plant that the tuner sees is the biquad of that f_o, Q and gain, driven by the square wave with the unit's compression at its step, advanced exactly over each clock period and sampled at the comparator's edges with integrator 2's offset less the comparator's threshold. The search itself is a cycle-by-cycle copy of rtl/tuner.sv.
+The filter is then the three node equations of hp, bp and lp, with each unit's G taken at its input node's common mode. Their solution gives f_o, Q and the peak gain at every code, the third harmonic from each unit's cubic term, and the output noise from each unit's current noise. The plant that the tuner sees is the biquad of that f_o, Q and gain, driven by the square wave with the unit's compression at its step, advanced exactly over each clock period, with f_o moved after each code step by the nodes' common-mode errors as they settle, and sampled at the comparator's edges with integrator 2's offset less the comparator's threshold. The search itself is a cycle-by-cycle copy of rtl/tuner.sv.
 
 .. list-table::
    :header-rows: 1
@@ -307,4 +309,4 @@ The following are open and listed in signoff/pending:
 - Integrator 2's DC offset at bp is about 4.3 mV at one sigma, three times what the lock's dead zone allows together with the comparator. The model takes both offsets, but no common limit is set.
 - At fast_hot one PMOS cascode of the hp load units is in triode at DC, and at the current peaks of a 200 mVpp input some mirror devices leave saturation at every corner. HD3 stays within its limit.
 - The bp common-mode loop's time constant at the lowest codes that a search visits at the fast corners is 1.2 to 1.7 us rather than 1 us.
-- The model's stress search at slow_cold misses 4%, and its plant leaves out the common mode's settling after each step.
+- The model's stress search at slow_cold misses 4%, and the slow part of the common mode's settling in its plant is only roughly fitted.

@@ -78,6 +78,15 @@ Common-mode amplifier margin at code 63
 Q over mismatch samples at slow_cold and fast_hot (attempt 1)
    ``make mismatch`` ran the ac bench's ten fixed-seed samples at slow_cold and fast_hot on the design of the README's run (extracted integrators). slow_cold gave Q from 2.77 to 3.09 and a peak gain from 0.94 to 0.99. fast_hot gave Q from 3.09 to 3.78, with one sample (3.78) above the specification's 3.6, and a peak gain from 1.04 to 1.21, beyond 1 dB in most samples, with bp and lp within 8.5 mV of vcm. Cause: fast_hot's nominal Q is 3.32 against the plan's 3.25, so the mismatch share of about 10% carries it past 3.6, and the peak gain follows Q because both come from the integrators' residual excess phase. Proposed next step: more R_z lead or a smaller spread of excess phase over the corners, with tt near 3.0 and slow_cold kept above 2.4 under mismatch.
 
+Q over the corners (diagnosis for attempts 2 and 3)
+   Scratch decks of the whole core's AC at each corner's trimmed code (33 at tt, 45 at slow_cold, 23 at fast_hot), built from the netlists of the README's sign-off run with the integrators extracted, gave Q of 3.09, 2.90 and 3.34. The phase of bp over hp and of lp over bp at 1 MHz put both integrators 0.65 degree ahead at slow_cold, within 0.1 at tt and 0.5 to 0.6 behind at fast_hot. R_z C gives 1.82, 1.46 and 1.15 degrees of lead at slow_cold, tt and fast_hot, so the rest of the integrator lags 1.15, 1.38 and 1.68 degrees. Both follow the capacitor corner. A low C lowers the lead, and it also lowers the lock code and so the mirror current, which moves the mirror poles down. With R_z removed Q read 3.24, 3.40 and 3.60. Holding hp's common mode at vcm ideally moved Q by 0.06 or less, 0.2 pF more on each hp side raised it by 0.05 to 0.07, and mirrors shortened to l = 1.5 (NMOS) and 0.7 (PMOS) at the same W/L lowered every corner by 0.06 to 0.12 and left the spread at 0.37.
+
+Q over mismatch samples at slow_cold and fast_hot (attempt 2)
+   R_z grew from 133 to 178 ohm a side (l = 5 in each of its two segments). The same scratch decks gave Q of 2.75, 2.95 and 3.20 and a peak gain of 0.909, 0.980 and 1.064 at slow_cold, tt and fast_hot. With the mismatch spread of attempt 1 (up to 14% above nominal in Q and 9% in gain at fast_hot), fast_hot reaches about 3.65 and 1.16, so the attempt misses. Cause: R_z shifts every corner by about the same amount and leaves the spread of 0.45 between slow_cold and fast_hot.
+
+Q over mismatch samples at slow_cold and fast_hot (attempt 3)
+   R_z became a met1 resistor (res_generic_m1, w = 0.5, 201 ohm a side at tt), whose temperature coefficient of 3.2e-3 per kelvin cancels the resistor corner at slow_cold and fast_hot (387, 402 and 404 ohm per 1496 um segment at slow_cold, tt and fast_hot). The scratch decks gave Q of 2.76, 2.88 and 3.06 and a peak gain of 0.913, 0.956 and 1.019, which attempt 1's mismatch spread carries to at most 3.49 and 1.112 at fast_hot and to 0.891 at slow_cold, the edge of the peak_gain row. At ss, 105 C and 1.7 V with high passives the resistor is 44% above its tt value, and Q fell to 2.41 with a peak gain of 0.79 at code 59, against 2.81 and 0.93 with the poly R_z. The attempt is rejected, because its flat value holds only for the pairing of the resistor corner with temperature in slow_cold and fast_hot. The same decks put the present design's peak gain at 1.125 at ff, -40 C and 1.9 V with low passives (code 20), above the 1.122 of the peak_gain row. Next step: a lead that follows the lock G rather than R C, such as R_z drawn as a triode device whose conductance follows the pairs' G, which would hold the lead constant at lock and leave the units' own spread of about 0.5 degree.
+
 Q and peak gain high with the drawn integrators
    With R_z at 92 ohm a side, set on the schematic, the trim bench with both integrators extracted read Q of 3.45 and a peak gain of 1.15 at fast_hot and Q of 3.21 at tt (a signoff run of this session, before the operating-point fix). Cause: the drawn unit lags 0.36 to 0.49 degrees more than its schematic, from wire capacitance on the mirror nodes, and Q and the peak gain both rise with the integrators' excess phase. Fix: R_z of 133 ohm a side (two 265 ohm segments), which gave Q of 3.07, 2.90 and 3.32 and a peak gain of 1.025, 0.963 and 1.108 at tt, slow_cold and fast_hot (.ci/run on a fresh clone).
 
@@ -131,6 +140,9 @@ vcm too slow after power-up at slow_cold
 
 Lock path and tuner
 -------------------
+
+bp offset (attempt 1)
+   bp's DC level is integrator 2's input offset, and it read 4.1 mV sigma over the ac bench's ten fixed-seed samples at tt. Scratch operating points of the whole core at each sample's trimmed code, from the same sign-off run's netlists with the integrators extracted, had each device group of both integrators doubled in area at the same W/L. The input pairs gave 4.25 mV sigma, the NMOS mirrors 3.92, the triode devices 4.05 and the PMOS mirrors 2.87, so the PMOS mirrors carry most of the offset and the input devices almost none. Growing the input devices, the remedy that the design review names, therefore cannot reach the plan's 4 mV at 3 sigma for both offsets together. The PMOS mirrors would need about ten times their area, which would lower their pole by the same factor and add several degrees of lag. The attempt is not landed. Next step: storing the offset of bp and the comparator together on the comparator before the search, with the input muted.
 
 Comparator offset
    An lvt input pair needed too much area for the offset. Fix: nfet_01v8, which has 0.6 times the threshold mismatch for the same root area. Latch pairs of W 2 and an input pair of W 8 still gave 1.61 and then 1.05 mV sigma, so the cross-coupled pairs are W 4 L 1 and the preamplifier gain is 13.
@@ -199,6 +211,9 @@ No operating point at code 0 in a sample
 
 A sample's model is not that sample's filter
    The block benches draw their own mismatch, so a sample's model is a part like the sample rather than the sample itself. Over the twenty samples at tt the model's search ended 0.10 to 1.46% from 1 MHz (``fo_trim_err_pct``), while the transistor filter at the model's code read 0.920 to 1.129 MHz (model bench in ``signoff sim``, samples 1 to 20 except 4, 7 and 9, which failed as described above before the fixes).
+
+One time constant for a node's settling
+   The settling bench's first fit took one exponential per code step and read 0.010 to 0.11 us at hp and 0.04 to 0.14 us at bp and lp at fast_hot, well below the 1.21 to 1.72 us that the common-mode loop bench gives for bp at code 16 (settling decks of the model bench at fast_hot, schematic with extracted integrators). Cause: a node settles in two parts. Its amplifier or the units' direct sense takes back a kick of about 1 mV a code within a microsecond, and a drift of a few tenths of a millivolt follows over the rest of the 8 us hold, which one exponential fitted to the whole hold leaves out. Fix: each step is fitted with a fast part below 0.7 us and a slow part from 0.7 to 20 us, and a time constant that runs to the end of its range is left out of the plant's table. The slow part is still not a clean exponential, and at codes 16 to 20 it outlasts the hold.
 
 Drift with a frozen code
 ------------------------

@@ -122,12 +122,12 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - Five input fingers a side leave integrator 2 about 5 mV of offset at 3 sigma, which with the comparator's 2.6 mV widens the dead zone past the f_o budget at Q of 2.4.
      - serious
      - Integrator 2's offset and the comparator's are printed over the mismatch samples and the model draws both. The input devices of both integrators grow in area if the model's stress search misses 4%.
-     - ac bench: ``bp_offset_mv`` over the ten samples at tt; model bench: both offsets in each of its twenty samples, and ``forced_q_offset_worst_pct``, which misses 4% at slow_cold (pending ``bp_offset`` and ``model``). The input devices have not grown yet.
+     - ac bench: ``bp_offset_mv`` over the ten samples at tt; model bench: both offsets in each of its twenty samples, and ``forced_q_offset_worst_pct``, which misses 4% at slow_cold (pending ``bp_offset`` and ``model``). Scratch operating points over the same ten samples found that doubling the input devices' area leaves the offset unchanged and that the PMOS mirrors carry it, so the input devices were not grown (design notes, bp offset).
    * - 17
      - fast_hot read Q of 3.34, and the mismatch share of 8% takes a fast_hot part to 3.61, while q_mismatch runs only at tt.
      - serious
      - About 20% more R_z lead, so that the corners straddle 3.0, and mismatch samples at slow_cold and fast_hot as well.
-     - q row at every corner. Ten samples at slow_cold and fast_hot are a make target (``make mismatch``, outside CI): Q from 2.77 to 3.09 at slow_cold and from 3.09 to 3.78 at fast_hot, one sample above 3.6, so the case still holds at fast_hot (pending ``q_mismatch_corners``).
+     - q row at every corner. Ten samples at slow_cold and fast_hot are a make target (``make mismatch``, outside CI): Q from 2.77 to 3.09 at slow_cold and from 3.09 to 3.78 at fast_hot, one sample above 3.6, so the case still holds at fast_hot (pending ``q_mismatch_corners``). More R_z lead shifts every corner alike, and a met1 R_z fails at ss, 105 C and 1.7 V (design notes, attempts 2 and 3).
    * - 18
      - A frozen code does not hold f_o over the specified range: a slow part trimmed at -40 C read 0.823 MHz at 105 C.
      - serious

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import filter as biquad
-from model.plant import Plant
+from model.plant import Plant, Settling
 
 MID_CODE = 32
 REFERENCE_HZ = 1e6
@@ -22,6 +22,7 @@ class Blocks:
     integrator: its forward, output and input admittances, the filter's node loads and the comparator
     input over frequency at mid-code, and its DC offset.
     comparator: threshold, delay and the square wave's delay at the gK gates.
+    settle: for each node, every code step of the settling bench with its kick and time constant.
     """
 
     unit: dict
@@ -29,6 +30,7 @@ class Blocks:
     comparator: dict
     load_f: float
     temp_c: float
+    settle: dict = None
 
     def __post_init__(self):
         for key in ("yf", "yo", "yin", "step"):
@@ -43,7 +45,7 @@ class Blocks:
 
     # admittances at a code
 
-    def units(self, code, frequency=None):
+    def units(self, code, frequency=None, errors=None):
         f = self.frequency if frequency is None else np.asarray(frequency, dtype=float)
 
         def at(values):
@@ -53,7 +55,8 @@ class Blocks:
 
         integrator = self.integrator
         shape = at(integrator["y21"]) / integrator["y21"][self.reference]
-        gain = {role: self.gain_ratio(code, node) for role, node in INPUT_NODES.items()}
+        errors = errors or {}
+        gain = {role: self.gain_ratio(code, node, errors.get(node, 0.0)) for role, node in INPUT_NODES.items()}
         scale = f / REFERENCE_HZ
 
         def unit_output(c):
@@ -79,24 +82,24 @@ class Blocks:
     def code_ratio(self, code):
         return self.unit["yf"][code].real / self.unit["yf"][MID_CODE].real
 
-    def gain_ratio(self, code, node):
-        """A unit's G at its input node's common mode over its G at vcm."""
+    def gain_ratio(self, code, node, error=0.0):
+        """A unit's G at its input node's common mode plus an error, over its G at vcm."""
         if node is None:
             return 1.0
-        shift = self.unit["cm"][node][code]
+        shift = self.unit["cm"][node][code] + error
         shifts, table = self.unit["cm_shifts"], self.unit["g_by_cm"][code]
         if not shifts[0] <= shift <= shifts[-1]:
             raise ValueError(f"the {node} common mode is {1e3 * shift:.1f} mV from vcm at code {code}, "
                              "outside the unit's sweep")
         return np.interp(shift, shifts, table) / np.interp(0.0, shifts, table)
 
-    def response(self, code):
-        return biquad.response(self.units(code))[:, 1]
+    def response(self, code, errors=None):
+        return biquad.response(self.units(code, errors=errors))[:, 1]
 
     # figures at a code
 
-    def bandpass(self, code, measure):
-        return measure.bandpass(self.frequency, self.response(code))
+    def bandpass(self, code, measure, errors=None):
+        return measure.bandpass(self.frequency, self.response(code, errors))
 
     def codes(self, measure):
         """f_o, Q and gain at every code; NaN where the model has no bandpass, which the plant refuses."""
@@ -138,8 +141,49 @@ class Blocks:
         """What the comparator adds to bp at its decision: integrator 2's offset less its threshold."""
         return self.integrator["offset_v"] - self.comparator["offset_v"]
 
-    def plant(self, table, code=MID_CODE, q=None, offset_v=None, step_scale=1.0):
+    def settling(self, table, measure, shift=1e-3):
+        """For each node and each part of its settling, the kick per code of step and the time constant
+        at every code, from the settling bench's steps by their new code, and d ln(f_o)/dv of the node's
+        common-mode error at every code from the units' G over input common mode."""
+        if not self.settle:
+            raise ValueError("the settling bench gave no steps")
+        kicks, taus, sensitivities = {}, {}, {}
+        for node, steps in self.settle.items():
+            sizes = np.array([step["after"] - step["before"] for step in steps], dtype=float)
+            kick = np.array([step["kick_v"] for step in steps]).T
+            tau = np.array([step["tau_s"] for step in steps]).T
+            after = np.array([step["after"] for step in steps])
+            if len(steps) < 2 or np.any(sizes == 0) or not np.all(np.isfinite(kick)) or not np.all(tau > 0):
+                raise ValueError(f"the settling bench's {node} steps are incomplete or not finite")
+            kicks[node] = np.array([by_code(after, part / sizes) for part in kick])
+            # a step that barely moved the node, or whose fit ran to a bound, gives no time constant
+            resolved = np.array([step["resolved"] for step in steps]).T
+            kept = [(np.abs(part) >= 20e-6) & fitted for part, fitted in zip(kick, resolved)]
+            kept = [keep if np.any(keep) else np.ones(len(keep), dtype=bool) for keep in kept]
+            taus[node] = np.array([np.exp(by_code(after[keep], np.log(part[keep]))) for part, keep in zip(tau, kept)])
+
+            values = np.full(64, np.nan)
+            for code in range(64):
+                if not np.isfinite(table["fo_hz"][code]):
+                    continue
+                try:
+                    up = self.bandpass(code, measure, {node: shift})["fo_hz"]
+                    down = self.bandpass(code, measure, {node: -shift})["fo_hz"]
+                except (ValueError, measure.MeasureError):
+                    continue
+                values[code] = (up - down) / (2 * shift * table["fo_hz"][code])
+            sensitivities[node] = values
+        return Settling(kick_v_per_code=kicks, tau_s=taus, sensitivity=sensitivities)
+
+    def plant(self, table, code=MID_CODE, q=None, offset_v=None, step_scale=1.0, settling=None):
         square = 2 * self.unit["step"][code] * self.compression(code) * step_scale
         return Plant(fo_hz=table["fo_hz"], q=table["q"] if q is None else q, gain=table["gain"],
                      square_v=square, offset_v=self.offset_v() if offset_v is None else offset_v,
-                     drive_delay_s=self.comparator["drive_delay_s"])
+                     drive_delay_s=self.comparator["drive_delay_s"], settling=settling)
+
+
+def by_code(codes, values):
+    """values at every code, the mean where a code repeats and held flat beyond the ends."""
+    unique, index = np.unique(codes, return_inverse=True)
+    means = np.bincount(index, weights=values) / np.bincount(index)
+    return np.interp(np.arange(64), unique, means)

@@ -8,6 +8,51 @@ CLK_PERIOD_S = 250e-9
 
 
 @dataclass
+class Settling:
+    """Each node's common-mode error has a few parts. A step from code m to code n adds
+    kick_v_per_code[node][part, n] (n - m) to a part, which then decays with tau_s[node][part, n],
+    and omega = target (1 + sum over the nodes of sensitivity[node][n] times the node's error).
+
+    The pairs' G follows the code at once, so only the part of G that comes from a node's common
+    mode settles. sensitivity is d ln(omega)/dv of the node's error.
+    """
+
+    kick_v_per_code: dict
+    tau_s: dict
+    sensitivity: dict
+
+    def __post_init__(self):
+        nodes = set(self.kick_v_per_code)
+        if not nodes or set(self.tau_s) != nodes or set(self.sensitivity) != nodes:
+            raise ValueError("the kicks, time constants and sensitivities name different nodes")
+        kicks, taus, sensitivities = {}, {}, {}
+        for node in nodes:
+            kick = np.atleast_2d(np.asarray(self.kick_v_per_code[node], dtype=float))
+            tau = np.atleast_2d(np.asarray(self.tau_s[node], dtype=float))
+            kicks[node] = np.broadcast_to(kick, (len(kick), 64)).copy()
+            taus[node] = np.broadcast_to(tau, (len(kick), 64)).copy()
+            sensitivities[node] = np.broadcast_to(np.asarray(self.sensitivity[node], dtype=float), (64,)).copy()
+        self.kick_v_per_code, self.tau_s, self.sensitivity = kicks, taus, sensitivities
+        for node in nodes:
+            if not np.all(np.isfinite(self.kick_v_per_code[node])):
+                raise ValueError(f"the {node} kick is not finite at every code")
+            if not np.all(self.tau_s[node] > 0):
+                raise ValueError(f"the {node} time constant is not positive at every code")
+
+    def parts(self):
+        return {node: np.zeros(len(kick)) for node, kick in self.kick_v_per_code.items()}
+
+    def kick(self, errors, before, after):
+        return {node: error + self.kick_v_per_code[node][:, after] * (after - before) for node, error in errors.items()}
+
+    def decay(self, errors, code, span):
+        return {node: error * np.exp(-span / self.tau_s[node][:, code]) for node, error in errors.items()}
+
+    def deviation(self, errors, code):
+        return sum(self.sensitivity[node][code] * np.sum(error) for node, error in errors.items())
+
+
+@dataclass
 class Plant:
     """bp = K (w/Q) s / (s^2 + (w/Q) s + w^2) of the filter input, w = 2 pi fo(code)."""
 
@@ -18,7 +63,7 @@ class Plant:
     offset_v: float = 0.0
     sample_delay_s: float = 0.0
     drive_delay_s: float = 0.0
-    cm_tau_s: float = 0.0
+    settling: Settling = None
     state: np.ndarray = field(default_factory=lambda: np.zeros(2))
     cmp: int = 0
 
@@ -44,6 +89,7 @@ class Plant:
         self.omega = None
         self.drive = 0.0
         self.sq = 0
+        self.errors = self.settling.parts() if self.settling else {}
 
     # one clk period
 
@@ -51,9 +97,12 @@ class Plant:
         """Advance one clk period with the tuner's outputs as they stand after its rising edge."""
         if not np.isfinite(self.fo_hz[code] * self.q[code] * self.gain[code]):
             raise ValueError(f"the search visits code {code}, which the model could not solve")
+        if self.settling and not all(np.isfinite(s[code]) for s in self.settling.sensitivity.values()):
+            raise ValueError(f"the search visits code {code}, where the model has no common-mode sensitivity")
         target = 2 * np.pi * self.fo_hz[code]
-        if self.omega is None:
-            self.omega = target
+        if self.settling and self.code is not None and code != self.code:
+            self.errors = self.settling.kick(self.errors, self.code, code)
+        self.code = code
         new_drive = (self.square_v / 2 if sq else -self.square_v / 2) if tune else 0.0
         sampled = None
         for start, end, drive in self._segments(new_drive):
@@ -79,12 +128,13 @@ class Plant:
     def _advance(self, code, target, span, drive):
         if span <= 0:
             return
-        # after a code change the pairs' G follows its common mode with cm_tau_s
-        if self.cm_tau_s > 0:
-            self.omega = target + (self.omega - target) * np.exp(-span / self.cm_tau_s)
-        else:
-            self.omega = target
-        q, k, w = self.q[code], self.gain[code], self.omega
+        w = self.omega = target
+        if self.settling:
+            # omega at the span's middle drives it, and omega at its end is kept
+            w = target * (1 + self.settling.deviation(self.settling.decay(self.errors, code, span / 2), code))
+            self.errors = self.settling.decay(self.errors, code, span)
+            self.omega = target * (1 + self.settling.deviation(self.errors, code))
+        q, k = self.q[code], self.gain[code]
         a = np.array([[-w / q, -w], [w, 0.0]])
         b = np.array([w * k / q, 0.0])
         self.state = step(a, b, self.state, drive, span)

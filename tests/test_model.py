@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from model import filter as biquad  # noqa: E402
-from model.plant import Plant  # noqa: E402
+from model.plant import CLK_PERIOD_S, Plant, Settling  # noqa: E402
 from model.search import search  # noqa: E402
 
 G = 31.5e-6
@@ -171,3 +171,130 @@ def test_search_refuses_an_unsolved_code():
     plant.fo_hz[48] = np.nan
     with pytest.raises(ValueError):
         search(plant)
+
+
+def settling_plant(kick=2e-3, tau=1e-6, sensitivity=10.0):
+    """f_o of 1 MHz at every code, one node whose error moves omega by sensitivity per volt."""
+    settling = Settling(kick_v_per_code={"bp": kick}, tau_s={"bp": tau}, sensitivity={"bp": sensitivity})
+    return Plant(fo_hz=np.full(64, 1e6), q=3.0, gain=1.0, square_v=0.28, settling=settling)
+
+
+@pytest.mark.parametrize("kick, sensitivity", [(2e-3, 10.0), (-2e-3, 10.0), (2e-3, -10.0)])
+def test_settling_known_trajectory(kick, sensitivity):
+    plant = settling_plant(kick=kick, sensitivity=sensitivity)
+    target = 2 * np.pi * 1e6
+    plant.clock(32, 0, True, False)
+    assert plant.omega == target
+    omegas = []
+    for _ in range(12):
+        plant.clock(36, 0, True, False)
+        omegas.append(plant.omega)
+    # four codes up at 2 mV a code is 8 mV, times 10 per volt, decaying with 1 us from the step
+    expected = [target * (1 + sensitivity * kick * 4 * math.exp(-(n + 1) * CLK_PERIOD_S / 1e-6)) for n in range(12)]
+    assert omegas == pytest.approx(expected, rel=1e-12)
+    assert (omegas[0] > target) == (kick * sensitivity > 0)
+
+
+def test_settling_adds_what_the_last_step_left():
+    plant = settling_plant()
+    plant.clock(32, 0, True, False)
+    plant.clock(40, 0, True, False)
+    plant.clock(36, 0, True, False)
+    left = 8 * 2e-3 * math.exp(-CLK_PERIOD_S / 1e-6)
+    expected = (left - 4 * 2e-3) * math.exp(-CLK_PERIOD_S / 1e-6)
+    assert plant.errors["bp"] == pytest.approx([expected], rel=1e-12)
+
+
+def test_settling_per_code_and_part():
+    kick = np.array([np.full(64, 1e-3), np.full(64, -0.1e-3)])
+    tau = np.array([np.full(64, 0.1e-6), np.full(64, 2e-6)])
+    tau[:, 20] *= 2
+    settling = Settling(kick_v_per_code={"bp": kick}, tau_s={"bp": tau}, sensitivity={"bp": np.full(64, 3.0)})
+    plant = Plant(fo_hz=np.full(64, 1e6), q=3.0, gain=1.0, square_v=0.28, settling=settling)
+    plant.clock(16, 0, True, False)
+    plant.clock(20, 0, True, False)
+    errors = np.array([4e-3 * math.exp(-CLK_PERIOD_S / 0.2e-6), -0.4e-3 * math.exp(-CLK_PERIOD_S / 4e-6)])
+    assert plant.errors["bp"] == pytest.approx(errors, rel=1e-12)
+    assert plant.omega == pytest.approx(2 * np.pi * 1e6 * (1 + 3.0 * errors.sum()), rel=1e-12)
+
+
+def test_settling_off_is_the_old_plant():
+    old = steps_plant()
+    settled = steps_plant()
+    settled.settling = Settling(kick_v_per_code={"bp": 0.0}, tau_s={"bp": 1e-6}, sensitivity={"bp": 5.0})
+    settled.reset()
+    first, second = search(old), search(settled)
+    assert (first.code, first.done_us, first.steps) == (second.code, second.done_us, second.steps)
+    assert old.omega == 2 * np.pi * old.fo_hz[old.code]
+
+
+def test_settling_moves_the_search():
+    plant = steps_plant()
+    baseline = search(plant).code
+    # a large kick that omega follows for longer than the settle time pushes every vote up
+    plant.settling = Settling(kick_v_per_code={"bp": 5e-3}, tau_s={"bp": 1e-3}, sensitivity={"bp": 10.0})
+    plant.reset()
+    assert search(plant).code != baseline
+
+
+def test_settling_refuses_a_bad_time_constant():
+    with pytest.raises(ValueError):
+        Settling(kick_v_per_code={"bp": 1e-3}, tau_s={"bp": 0.0}, sensitivity={"bp": 1.0})
+    with pytest.raises(ValueError):
+        Settling(kick_v_per_code={"bp": 1e-3}, tau_s={"hp": 1e-6}, sensitivity={"bp": 1.0})
+
+
+def settle_waves(error=-8e-3, tau=1.5e-6, fast=-20e-3, fast_tau=0.1e-6):
+    """The settling bench's hp column for its code steps, each a fast and a slow exponential."""
+    time = np.linspace(0, blocks.settle_stop_s(), 40001)
+    cm = np.full_like(time, -5e-3)
+    for index, (before, after) in enumerate(zip(blocks.SETTLE_CODES, blocks.SETTLE_CODES[1:])):
+        edge = blocks.SETTLE_START_S + index * blocks.SETTLE_HOLD_S
+        size = (after - before) / 16
+        late = time > edge
+        cm[late] = -5e-3 + size * (error * np.exp(-(time[late] - edge) / tau)
+                                   + fast * np.exp(-(time[late] - edge) / fast_tau))
+    return time, cm
+
+
+def test_settle_fit_known_answer():
+    steps = blocks.settle_steps(*settle_waves())
+    first = steps[0]
+    assert (first["before"], first["after"]) == (32, 16)
+    assert first["final_v"] == pytest.approx(-5e-3, abs=50e-6)
+    assert first["error_v"] == pytest.approx([20e-3, 8e-3], rel=0.02)
+    assert first["tau_s"] == pytest.approx([0.1e-6, 1.5e-6], rel=0.03)
+    # the next step starts from what this one left after its hold
+    left = first["error_v"][1] * math.exp(-blocks.SETTLE_HOLD_S / first["tau_s"][1])
+    assert steps[1]["kick_v"][1] == pytest.approx(steps[1]["error_v"][1] - left, rel=1e-6)
+
+
+def write_settle(folder, name, rows):
+    columns = " ".join(["time", *blocks.SETTLE_DECKS[name][2]])
+    (folder / f"settle_{name}.txt").write_text(f" {columns}\n" + "\n".join(rows) + "\n")
+
+
+def test_settle_table_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        blocks.read_settle(tmp_path, "lp")
+
+
+def test_settle_table_garbled(tmp_path):
+    write_settle(tmp_path, "lp", ["0 -1e-3", "1e-9 oops"])
+    with pytest.raises(measure.MeasureError):
+        blocks.read_settle(tmp_path, "lp")
+
+
+def test_settle_table_short(tmp_path):
+    time, cm = settle_waves()
+    keep = time < 30e-6
+    write_settle(tmp_path, "lp", [f"{t:.9g} {v:.9g}" for t, v in zip(time[keep], cm[keep])])
+    with pytest.raises(measure.MeasureError):
+        blocks.read_settle(tmp_path, "lp")
+
+
+def test_settle_table_whole(tmp_path):
+    time, cm = settle_waves()
+    write_settle(tmp_path, "lp", [f"{t:.9g} {v:.9g}" for t, v in zip(time[::4], cm[::4])])
+    steps = blocks.read_settle(tmp_path, "lp")["lp"]
+    assert len(steps) == len(blocks.SETTLE_CODES) - 1

@@ -28,54 +28,49 @@ def response(path):
     return table["frequency"], table["hr"] + 1j * table["hi"]
 
 
+def finish(fig, ax, path, xlabel, ylabel, title=None, legend_size=None):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=legend_size)
+    if title:
+        ax.set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
 def bandpass_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for code in (0, 32, 63):
-        freq, value = response(one(root, f"**/model/tt/filter_{code:02d}/ac.txt"))
+        freq, value = response(one(root, f"spec/model/tt/filter_{code:02d}/ac.txt"))
         ax.semilogx(freq / 1e6, 20 * np.log10(np.abs(value)), label=f"code {code}")
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("bp / input (dB)")
     ax.set_ylim(-40, 5)
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    ax.set_title("bandpass response at tt, schematic with extracted integrators", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "bandpass_tt.png", dpi=90)
+    finish(fig, ax, out / "bandpass_tt.png", "frequency (MHz)", "bp / input (dB)",
+           "bandpass response at tt, schematic with extracted integrators")
 
 
 def tuning_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        table = measure.read_table(one(root, f"**/model/{corner}/model_codes.txt"), ["code", "fo_hz"])
+        table = measure.read_table(one(root, f"spec/model/{corner}/model_codes.txt"), ["code", "fo_hz"])
         line, = ax.plot(table["code"], table["fo_hz"] / 1e6, label=f"{corner}, model")
         codes, fo = [], []
         for code in (0, 32, 63):
-            freq, value = response(one(root, f"**/model/{corner}/filter_{code:02d}/ac.txt"))
+            freq, value = response(one(root, f"spec/model/{corner}/filter_{code:02d}/ac.txt"))
             codes.append(code)
             fo.append(measure.bandpass(freq, value)["fo_hz"] / 1e6)
         ax.plot(codes, fo, "o", color=line.get_color())
     ax.axhline(1.0, color="gray", lw=0.8)
-    ax.set_xlabel("code")
-    ax.set_ylabel("f_o (MHz)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
-    ax.set_title("lines: model, dots: transistor AC", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "fo_code.png", dpi=90)
+    finish(fig, ax, out / "fo_code.png", "code", "f_o (MHz)", "lines: model, dots: transistor AC", 7)
 
 
 def noise_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        path = one(root, f"**/noise/{corner}*/noise/noise_density.txt")
+        path = one(root, f"spec/noise/{corner}*/noise/noise_density.txt")
         table = measure.read_table(path, ["frequency", "onoise_spectrum"])
         ax.semilogx(table["frequency"] / 1e6, 1e9 * table["onoise_spectrum"], label=path.parent.parent.name)
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("bp output noise (nV/rtHz)")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "noise_density.png", dpi=90)
+    finish(fig, ax, out / "noise_density.png", "frequency (MHz)", "bp output noise (nV/rtHz)", legend_size=7)
 
 
 def main():
