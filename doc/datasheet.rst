@@ -165,7 +165,7 @@ The bandpass response at codes 0, 32 and 63 at tt and the output noise density a
 
 .. image:: plots/noise_density.png
 
-The crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V with low passives) trim to 2.31% and 2.46% (crossings run with the common-mode amplifier's earlier 1.35 Mohm load, extracted integrators), with Q of 2.82 and 3.34 and a peak gain of 0.93 and 1.118. Code 63 reaches only 1.059 MHz at the first of them, four codes above its lock, and 2.385 MHz at the second.
+At the seven crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V and at 105 C and 1.7 V with low passives, and sf and fs at 27 C and 1.8 V with the passives high and low), the trim bench reaches 0.17 to 3.38% from 1 MHz with Q from 2.82 to 3.34 and a peak gain from 0.931 to 1.121, and untrimmed f_o at code 32 lies between 0.697 and 1.373 MHz (crossings runs of the trim bench, schematic with the integrator extracted, figures in the design notes). The largest error is at ff, 105 C and 1.7 V, where test mode ends one code above the nearest, and the peak gain at ff, -40 C and 1.9 V is 0.001 inside its 1 dB limit. At ss, 105 C and 1.7 V the lock sits four codes below code 63, whose f_o is 1.059 MHz.
 
 Tuning model
 ------------

@@ -85,7 +85,7 @@ Q over mismatch samples at slow_cold and fast_hot (attempt 2)
    R_z grew from 133 to 178 ohm a side (l = 5 in each of its two segments). The same scratch decks gave Q of 2.75, 2.95 and 3.20 and a peak gain of 0.909, 0.980 and 1.064 at slow_cold, tt and fast_hot. With the mismatch spread of attempt 1 (up to 14% above nominal in Q and 9% in gain at fast_hot), fast_hot reaches about 3.65 and 1.16, so the attempt misses. Cause: R_z shifts every corner by about the same amount and leaves the spread of 0.45 between slow_cold and fast_hot.
 
 Q over mismatch samples at slow_cold and fast_hot (attempt 3)
-   R_z became a met1 resistor (res_generic_m1, w = 0.5, 201 ohm a side at tt), whose temperature coefficient of 3.2e-3 per kelvin cancels the resistor corner at slow_cold and fast_hot (387, 402 and 404 ohm per 1496 um segment at slow_cold, tt and fast_hot). The scratch decks gave Q of 2.76, 2.88 and 3.06 and a peak gain of 0.913, 0.956 and 1.019, which attempt 1's mismatch spread carries to at most 3.49 and 1.112 at fast_hot and to 0.891 at slow_cold, the edge of the peak_gain row. At ss, 105 C and 1.7 V with high passives the resistor is 44% above its tt value, and Q fell to 2.41 with a peak gain of 0.79 at code 59, against 2.81 and 0.93 with the poly R_z. The attempt is rejected, because its flat value holds only for the pairing of the resistor corner with temperature in slow_cold and fast_hot. The same decks put the present design's peak gain at 1.125 at ff, -40 C and 1.9 V with low passives (code 20), above the 1.122 of the peak_gain row. Next step: a lead that follows the lock G rather than R C, such as R_z drawn as a triode device whose conductance follows the pairs' G, which would hold the lead constant at lock and leave the units' own spread of about 0.5 degree.
+   R_z became a met1 resistor (res_generic_m1, w = 0.5, 201 ohm a side at tt), whose temperature coefficient of 3.2e-3 per kelvin cancels the resistor corner at slow_cold and fast_hot (387, 402 and 404 ohm per 1496 um segment at slow_cold, tt and fast_hot). The scratch decks gave Q of 2.76, 2.88 and 3.06 and a peak gain of 0.913, 0.956 and 1.019, which attempt 1's mismatch spread carries to at most 3.49 and 1.112 at fast_hot and to 0.891 at slow_cold, the edge of the peak_gain row. At ss, 105 C and 1.7 V with high passives the resistor is 44% above its tt value, and Q fell to 2.41 with a peak gain of 0.79 at code 59, against 2.81 and 0.93 with the poly R_z. The attempt is rejected, because its flat value holds only for the pairing of the resistor corner with temperature in slow_cold and fast_hot. The same decks put the present design's peak gain at 1.125 at ff, -40 C and 1.9 V with low passives (code 20), where the trim bench's own AC later read 1.121, inside the 1.122 of the peak_gain row by 0.001 (Crossings below). Next step: a lead that follows the lock G rather than R C, such as R_z drawn as a triode device whose conductance follows the pairs' G, which would hold the lead constant at lock and leave the units' own spread of about 0.5 degree.
 
 Q and peak gain high with the drawn integrators
    With R_z at 92 ohm a side, set on the schematic, the trim bench with both integrators extracted read Q of 3.45 and a peak gain of 1.15 at fast_hot and Q of 3.21 at tt (a signoff run of this session, before the operating-point fix). Cause: the drawn unit lags 0.36 to 0.49 degrees more than its schematic, from wire capacitance on the mirror nodes, and Q and the peak gain both rise with the integrators' excess phase. Fix: R_z of 133 ohm a side (two 265 ohm segments), which gave Q of 3.07, 2.90 and 3.32 and a peak gain of 1.025, 0.963 and 1.108 at tt, slow_cold and fast_hot (.ci/run on a fresh clone).
@@ -177,11 +177,65 @@ Crossings
    * - cmfb_loop, 520 kohm
      - 53.3 to 63.2 degrees at all seven; bp time constant at code 16 from 0.89 (fs_low) to 2.43 us (sf_high)
    * - trim, ss_hot (1.35 Mohm amplifier load)
-     - code 59 (group 56), f_o 1.0231 MHz (2.31%), Q 2.82, peak gain 0.93, no direction failure; f_o at codes 0, 32 and 63 is 0.237, 0.698 and 1.059 MHz, so the lock sits four codes inside the top of the range
+     - code 59 (group 56), f_o 1.0231 MHz (2.31%), Q 2.82, peak gain 0.93, no direction failure
    * - trim, ff_cold (1.35 Mohm amplifier load)
-     - code 20, f_o 0.9754 MHz (2.46%), Q 3.34, peak gain 1.118 against the 1.122 of the peak_gain row, no direction failure; code 63 is at 2.385 MHz
+     - code 20, f_o 0.9754 MHz (2.46%), Q 3.34, peak gain 1.118, no direction failure
 
-The trim bench was not run at ff_hot_low or at the sf and fs crossings, and not with the 520 kohm amplifier load at any crossing, so the pending item crossings stays for those.
+The trim bench then ran at all seven crossings with the 520 kohm amplifier load (``signoff sim benches/crossings.toml trim``, three corners at a time after a first run of all seven together ran the machine out of memory, schematic with the integrator extracted). Every run met the fo_trim, q, peak_gain and trim_directions rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - f_o in MHz (error %)
+     - Q
+     - peak gain
+     - untrimmed f_o at codes 0, 32 and 63 (MHz)
+   * - ss_hot
+     - 59 (group 56)
+     - 1.0231 (2.31)
+     - 2.82
+     - 0.931
+     - 0.232, 0.697, 1.059
+   * - ff_cold
+     - 20 (group 20)
+     - 0.9705 (2.95)
+     - 3.34
+     - 1.121
+     - 0.378, 1.373, 2.385
+   * - ff_hot_low
+     - 26 (group 24)
+     - 1.0338 (3.38)
+     - 3.28
+     - 1.095
+     - 0.386, 1.174, 1.711
+   * - sf_high
+     - 46 (group 44)
+     - 1.0074 (0.74)
+     - 2.88
+     - 0.956
+     - 0.222, 0.762, 1.291
+   * - sf_low
+     - 24 (group 24)
+     - 0.9983 (0.17)
+     - 3.24
+     - 1.085
+     - 0.393, 1.200, 1.918
+   * - fs_high
+     - 43 (group 40)
+     - 0.9965 (0.35)
+     - 2.93
+     - 0.975
+     - 0.232, 0.796, 1.333
+   * - fs_low
+     - 23 (group 20)
+     - 1.0105 (1.05)
+     - 3.31
+     - 1.106
+     - 0.409, 1.243, 1.938
+
+ff_cold's peak gain of 1.121 sits 0.001 inside the 1.122 of the peak_gain row. At ff_hot_low test mode ended one code above the nearest one (code 25, about 1.009 MHz by interpolation between codes 23 and 26), where a code moves f_o by about 2.4%. At ss_hot the lock sits four codes inside the top of the range.
 
 Model
 -----
