@@ -56,18 +56,17 @@ def code_bits(corner):
     return "\n".join(lines)
 
 
+def summer(gk, ga1, ga0, gmr):
+    """The eight units onto hp, each with its input pair of nets."""
+    roles = [("xgk", gk), ("xga1", ga1)] + [(f"xga0{i}", ga0) for i in "abc"] + [(f"xgmr{i}", gmr) for i in "abc"]
+    return "\n".join(f"{name} {inputs} hpp hpn vs vcm vdd 0 ota" for name, inputs in roles)
+
+
 NODE_UNITS = """* the filter's units at their nodes' common modes, each node's differential held near zero
 bcmhp cmhp 0 v=(v(hpp) + v(hpn))/2
 bcmbp cmbp 0 v=(v(bpp) + v(bpn))/2
 bcmlp cmlp 0 v=(v(lpp) + v(lpn))/2
-xgk vcm vcm hpp hpn vs vcm vdd 0 ota
-xga1 cmbp cmbp hpp hpn vs vcm vdd 0 ota
-xga0a cmlp cmlp hpp hpn vs vcm vdd 0 ota
-xga0b cmlp cmlp hpp hpn vs vcm vdd 0 ota
-xga0c cmlp cmlp hpp hpn vs vcm vdd 0 ota
-xgmra cmhp cmhp hpp hpn vs vcm vdd 0 ota
-xgmrb cmhp cmhp hpp hpn vs vcm vdd 0 ota
-xgmrc cmhp cmhp hpp hpn vs vcm vdd 0 ota
+""" + summer("vcm vcm", "cmbp cmbp", "cmlp cmlp", "cmhp cmhp") + """
 xint1 cmhp cmhp bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
 xint2 cmbp cmbp lpp lpn lp_sense lp_senseref vs vcm vdd 0 integrator
 xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vdd 0 cmamp
@@ -375,14 +374,7 @@ SETTLE_SKIP_S = 50e-9
 SETTLE_PARTS = {"fast": (10e-9, 0.7e-6), "slow": (0.7e-6, 20e-6)}
 
 HP_BP_NODES = """* the summer onto hp on its own direct sense, and integrator 1 onto bp with its amplifier
-xgk vcm vcm hpp hpn vs vcm vdd 0 ota
-xga1 bpn bpp hpp hpn vs vcm vdd 0 ota
-xga0a vcm vcm hpp hpn vs vcm vdd 0 ota
-xga0b vcm vcm hpp hpn vs vcm vdd 0 ota
-xga0c vcm vcm hpp hpn vs vcm vdd 0 ota
-xgmra hpn hpp hpp hpn vs vcm vdd 0 ota
-xgmrb hpn hpp hpp hpn vs vcm vdd 0 ota
-xgmrc hpn hpp hpp hpn vs vcm vdd 0 ota
+""" + summer("vcm vcm", "bpn bpp", "vcm vcm", "hpn hpp") + """
 xint1 hpp hpn bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
 xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vdd 0 cmamp
 vlpp lpp held 0
