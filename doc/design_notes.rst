@@ -343,5 +343,5 @@ CI time
 
 The ``.ci/run`` of a fresh clone that made the README's figures took 70 minutes on 8 cores, with other simulations of the same session sharing the machine for its first 25 minutes. The bench folders give these wall times: lock 54 minutes at tt and 35 at slow_cold and fast_hot, trim and power 40 each, hd3 7 to 8, ac 4 to 6 a sample, margins 2 to 6, bias_start 4, noise 2 to 3, vsbuf_loop and cmfb_loop 1 to 2, integrator_phase under one. A full-search transient alone takes about 28 minutes of one core and a test-mode transient about 13, and a larger maximum time step did not shorten them (9.5 minutes for 38 us at tt with 10 ns and with 25 ns), so the aim of 30 minutes is not met.
 
-In the first fresh-clone run of the release that added the model, the model bench took about 4 minutes a run alone and 7 to 8 minutes a run beside the other benches, most of it in the node common-mode sweep, and its twenty samples at tt made the run's longest bench group together with lock and trim. That run was stopped after 63 minutes, because the pending list still held fo_trim_model, which its samples met; the flow took 2 minutes and the logic and reset benches under one. The next fresh-clone run, which made the README's figures, took 93 minutes on 8 cores with three faults, within the 120 minutes allowed to CI and still far from the aim of 30.
+In the first fresh-clone run of the release that added the model, the model bench took about 4 minutes a run alone and 7 to 8 minutes a run beside the other benches, most of it in the node common-mode sweep, and its twenty samples at tt made the run's longest bench group together with lock and trim. That run was stopped after 63 minutes, because the pending list still held fo_trim_model, which its samples met; the flow took 2 minutes and the logic and reset benches under one. The next fresh-clone run, which made the README's figures, took 93 minutes on 8 cores with three faults, within the 120 minutes allowed to CI and still far from the aim of 30. The run that made the present README's figures took 99 minutes. Its model bench ran two more decks a run for the common mode's settling, three decks at a time, because a first run of the seven crossings' trim benches together, with three whole-circuit transients of about 0.7 GB each, ran this 24 GB machine out of memory.
 

@@ -20,7 +20,7 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`, 93 minutes on 8 cores), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists.
+Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`, 99 minutes on 8 cores), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signo
 | untrimmed f_o at code 32 | | 0.961 MHz | 0.758 MHz | 1.220 MHz | trim | |
 | f_o at codes 0 and 63 | | 0.296, 1.577 MHz | 0.217, 1.331 MHz | 0.394, 1.857 MHz | trim | |
 | model_agreement, model f_o against the filter's AC at codes 0, 32, 63 and the model's code | at most 2% | 1.12% | 1.58% | 0.95% | model | met |
-| fo_trim_model, f_o error after the model's full search | at most 4% | 0.61% (code 34); 0.07 to 1.46% over 20 samples | 0.61% (code 45) | 0.02% (code 23) | model | met |
+| fo_trim_model, f_o error after the model's full search, with the common mode's settling in its plant | at most 4% | 0.61% (code 34); 0.07 to 1.46% over 20 samples | 0.61% (code 45) | 0.02% (code 23) | model | met |
 | model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 2.70% | 4.32% | 2.54% | model | missed at slow_cold |
 | logic_bench, failed checks of the tuner's cocotb bench | 0 | 0 of 536 | | | logic | met |
 | done_time, reset release to done around the model | at most 100 us | 75.875 us | | | logic | met |
@@ -51,7 +51,7 @@ Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signo
 | flow_violations, routing DRC and antenna | 0 | 0 | | | flow | met |
 | setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | slow 195.97 and 0.77 ns, fast 198.48 and 0.18 ns | | | flow | met |
 
-The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. All three planted faults are caught, and both runs end SIGNOFF PASS. The items that no row gates (stretch misses and the project's own open items) stand in signoff/pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.77 to 3.09 over ten samples at slow_cold and from 3.09 to 3.78 at fast_hot, where one sample exceeds 3.6 and the peak gain reaches 1.21, so that item is open too.
+The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. All three planted faults are caught, and both runs end SIGNOFF PASS. The items that no row gates (stretch misses and the project's own open items) stand in signoff/pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.77 to 3.09 over ten samples at slow_cold and from 3.09 to 3.78 at fast_hot, where one sample exceeds 3.6 and the peak gain reaches 1.21, so that item is open too. The trim bench at the seven crossings of the supply, temperature and process ranges (`signoff sim benches/crossings.toml trim`, outside CI) met the fo_trim, q, peak_gain and trim_directions rows at every one, with the largest f_o error 3.38% at ff, 105 C and 1.7 V and the largest peak gain 1.121 at ff, -40 C and 1.9 V.
 
 ## Ports
 
