@@ -455,13 +455,13 @@ def settle_steps(time, cm, codes=SETTLE_CODES):
     cm = final + sum of error exp(-(t - edge)/tau) over the hold."""
     steps = []
     left = np.zeros(len(SETTLE_PARTS))
+    # the solver's steps crowd the edge, so the fit weighs an even grid in time
+    grid = np.linspace(SETTLE_SKIP_S, SETTLE_HOLD_S, 400)
     for index, (before, after) in enumerate(zip(codes, codes[1:])):
         edge = SETTLE_START_S + index * SETTLE_HOLD_S
         window = (time > edge + SETTLE_SKIP_S) & (time <= edge + SETTLE_HOLD_S)
         if np.count_nonzero(window) < 20:
             raise measure.MeasureError(f"{np.count_nonzero(window)} points in the hold after code {after}")
-        # the solver's steps crowd the edge, so the fit weighs an even grid in time
-        grid = np.linspace(SETTLE_SKIP_S, SETTLE_HOLD_S, 400)
         final, error, tau = exponential_fit(grid, np.interp(edge + grid, time[window], cm[window]))
         # a time constant at the end of its part's range is a bound, not a fit
         resolved = np.array([low < t < high for t, (low, high) in zip(tau, SETTLE_PARTS.values())])

@@ -32,12 +32,11 @@ class Settling:
             kicks[node] = np.broadcast_to(kick, (len(kick), 64)).copy()
             taus[node] = np.broadcast_to(tau, (len(kick), 64)).copy()
             sensitivities[node] = np.broadcast_to(np.asarray(self.sensitivity[node], dtype=float), (64,)).copy()
-        self.kick_v_per_code, self.tau_s, self.sensitivity = kicks, taus, sensitivities
-        for node in nodes:
-            if not np.all(np.isfinite(self.kick_v_per_code[node])):
+            if not np.all(np.isfinite(kicks[node])):
                 raise ValueError(f"the {node} kick is not finite at every code")
-            if not np.all(self.tau_s[node] > 0):
+            if not np.all(taus[node] > 0):
                 raise ValueError(f"the {node} time constant is not positive at every code")
+        self.kick_v_per_code, self.tau_s, self.sensitivity = kicks, taus, sensitivities
 
     def parts(self):
         return {node: np.zeros(len(kick)) for node, kick in self.kick_v_per_code.items()}
