@@ -24,6 +24,9 @@ A silent transient operating point
 Supply current lost in the power bench
    ngspice prints an averaging measurement with its window on the same line, which the first figure parser rejected, so the bench failed with no power figure. Fix: the parser accepts trailing text after the number, with a test on such a line.
 
+Datasheet plots read a fault's copy
+   tools/plot_datasheet.py found two files for each curve in a full sign-off run folder and stopped. Cause: it searched the folder recursively, and every planted fault keeps a rerun of its benches under faults/. Fix: it reads only the run's own bench folders under spec/.
+
 OTA, integrator and filter
 --------------------------
 
