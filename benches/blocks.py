@@ -33,9 +33,13 @@ def tuning_path(corner, code=None, units=1, levels=None):
     if levels is None and code is None:
         levels = f"vcode code 0 dc {NOISE_CODE}\n{code_bits(corner)}"
     elif levels is None:
-        levels = "\n".join(f"vc{bit} c{bit} 0 dc {corner.vdd if code >> bit & 1 else 0}" for bit in range(6))
+        levels = "\n".join(f"vc{bit} c{bit} 0 dc {bit_level(corner, code, bit)}" for bit in range(6))
     loads = "\n".join(f"xload{index} vcm vcm loadp loadn vs vcm vdd 0 ota" for index in range(14 - units))
     return TUNING_PATH.format(codes=levels, loads=loads)
+
+
+def bit_level(corner, code, bit):
+    return corner.vdd if code >> bit & 1 else 0
 
 
 def echo(name, expression):
@@ -50,16 +54,20 @@ def code_bits(corner):
     for bit in range(6):
         points = []
         for code in CODES:
-            level = corner.vdd if code >> bit & 1 else 0
+            level = bit_level(corner, code, bit)
             points += [f"{code - 0.4:g},{level}", f"{code + 0.4:g},{level}"]
         lines.append(f"bc{bit} c{bit} 0 v=pwl(v(code), {', '.join(points)})")
     return "\n".join(lines)
 
 
+def units(roles, outputs):
+    return "\n".join(f"{name} {inputs} {outputs} vs vcm vdd 0 ota" for name, inputs in roles)
+
+
 def summer(gk, ga1, ga0, gmr):
     """The eight units onto hp, each with its input pair of nets."""
     roles = [("xgk", gk), ("xga1", ga1)] + [(f"xga0{i}", ga0) for i in "abc"] + [(f"xgmr{i}", gmr) for i in "abc"]
-    return "\n".join(f"{name} {inputs} hpp hpn vs vcm vdd 0 ota" for name, inputs in roles)
+    return units(roles, "hpp hpn")
 
 
 NODE_UNITS = """* the filter's units at their nodes' common modes, each node's differential held near zero
@@ -69,8 +77,8 @@ bcmlp cmlp 0 v=(v(lpp) + v(lpn))/2
 """ + summer("vcm vcm", "cmbp cmbp", "cmlp cmlp", "cmhp cmhp") + """
 xint1 cmhp cmhp bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
 xint2 cmbp cmbp lpp lpn lp_sense lp_senseref vs vcm vdd 0 integrator
-xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vdd 0 cmamp
-xcmlp lpp lpn vcm lp_sense lp_senseref ib_cm2 vdd 0 cmamp
+xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vs vdd 0 cmamp
+xcmlp lpp lpn vcm lp_sense lp_senseref ib_cm2 vs vdd 0 cmamp
 rhp hpp hpn 1k
 rbp bpp bpn 1k
 rlp lpp lpn 1k"""
@@ -81,6 +89,7 @@ def path_deck(corner):
 {corner.includes()}
 {tuning_path(corner, units=14)}
 {NODE_UNITS}
+{spice.KLU}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -117,7 +126,7 @@ def unit_deck(corner, path):
                    "let current = (i(eoutp) - i(eoutn))/2", f"wrdata codes_{index}.txt current", "destroy all"]
     transfers = []
     for code in TRANSFER_CODES:
-        transfers += [f"alter vcode dc={code}", "dc vdiff -0.3 0.3 0.005",
+        transfers += [f"alter vcode dc={code}", "dc vdiff -0.5 0.5 0.005",
                       "let current = (i(eoutp) - i(eoutn))/2", f"wrdata transfer_{code}.txt current", "destroy all"]
     admittances = []
     for code in TRANSFER_CODES:
@@ -220,7 +229,7 @@ vdiff dp 0 dc 0 ac 1
 einp inp vcm dp 0 0.5
 einn inn vcm dp 0 -0.5
 xint inp inn outp outn sense senseref vs vcm vdd 0 integrator
-xcm outp outn vcm sense senseref ib_cm1 vdd 0 cmamp
+xcm outp outn vcm sense senseref ib_cm1 vs vdd 0 cmamp
 {chr(10).join(held)}
 
 * the comparator idles with its clock low
@@ -376,7 +385,7 @@ SETTLE_PARTS = {"fast": (10e-9, 0.7e-6), "slow": (0.7e-6, 20e-6)}
 HP_BP_NODES = """* the summer onto hp on its own direct sense, and integrator 1 onto bp with its amplifier
 """ + summer("vcm vcm", "bpn bpp", "vcm vcm", "hpn hpp") + """
 xint1 hpp hpn bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
-xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vdd 0 cmamp
+xcmbp bpp bpn vcm bp_sense bp_senseref ib_cm1 vs vdd 0 cmamp
 vlpp lpp held 0
 vlpn lpn held 0
 vlps lp_sense 0 0.5
@@ -385,10 +394,8 @@ rbp bpp bpn 1k"""
 
 LP_NODES = """* integrator 2 onto lp with its amplifier, and the three ga0 inputs on lp
 xint2 vcm vcm lpp lpn lp_sense lp_senseref vs vcm vdd 0 integrator
-xcmlp lpp lpn vcm lp_sense lp_senseref ib_cm2 vdd 0 cmamp
-xga0a lpn lpp loadp loadn vs vcm vdd 0 ota
-xga0b lpn lpp loadp loadn vs vcm vdd 0 ota
-xga0c lpn lpp loadp loadn vs vcm vdd 0 ota
+xcmlp lpp lpn vcm lp_sense lp_senseref ib_cm2 vs vdd 0 cmamp
+""" + units([(f"xga0{i}", "lpn lpp") for i in "abc"], "loadp loadn") + """
 vhpp hpp held 0
 vhpn hpn held 0
 vbpp bpp held 0
@@ -408,13 +415,11 @@ def step_bits(corner, codes=SETTLE_CODES):
     """c5 to c0 through codes, one step every SETTLE_HOLD_S from SETTLE_START_S."""
     lines = []
     for bit in range(6):
-        def level(code):
-            return corner.vdd if code >> bit & 1 else 0
-
-        points = [f"0 {level(codes[0])}"]
+        points = [f"0 {bit_level(corner, codes[0], bit)}"]
         for index, (before, after) in enumerate(zip(codes, codes[1:])):
             edge = SETTLE_START_S + index * SETTLE_HOLD_S
-            points += [f"{edge:.6g} {level(before)}", f"{edge + SETTLE_EDGE_S:.6g} {level(after)}"]
+            points += [f"{edge:.6g} {bit_level(corner, before, bit)}",
+                       f"{edge + SETTLE_EDGE_S:.6g} {bit_level(corner, after, bit)}"]
         lines.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
 
@@ -428,6 +433,7 @@ def settle_deck(corner, name):
 {tuning_path(corner, units=units, levels=step_bits(corner))}
 {nodes}
 xloads hpp hpn bpp bpn lpp lpn bp_sense lp_sense vs 0 filter_loads
+{spice.KLU}
 .control
 set wr_singlescale
 set wr_vecnames

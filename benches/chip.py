@@ -3,9 +3,11 @@
 import numpy as np
 
 import measure
+import search
 import spice
 
 CHIP_FILES = ("spice/filter.spice", "spice/core.spice", "spice/arbitune.spice")
+TUNER = spice.ROOT / "build/rtl/tuner.vvp"
 RAMP_US = 5.0
 RELEASE_US = 10.0
 CLK_PERIOD_NS = 250.0
@@ -14,7 +16,7 @@ TEST_CYCLES = 144
 WAIT_CYCLES = 64
 SETTLE_CYCLES = 24
 DECIDE_CYCLES = 16
-NODES = {"hp": ("xchip.xcore.hpp", "xchip.xcore.hpn"), "bp": ("bpp", "bpn"), "lp": ("xchip.xcore.lpp", "xchip.xcore.lpn")}
+NODES = search.node_nets("xchip.")
 COMMON_MODE_SAVES = tuple(net for pair in NODES.values() for net in pair) + ("vcm",)
 SQUARE_WAVE_SAVES = ("xchip.xcore.filter_inp", "xchip.xcore.filter_inn", "xchip.cmp_clk",
                      "xchip.xcore.vsq_hi", "xchip.xcore.vsq_lo")
@@ -47,6 +49,7 @@ rrst rst_src rst_n 100
 cloadp bpp 0 0.5p
 cloadn bpn 0 0.5p
 xchip inp inn bpp bpn vcm clk rst_n test_en ci5 ci4 ci3 ci2 ci1 ci0 c5 c4 c3 c2 c1 c0 done vdd 0 arbitune
+{spice.KLU}
 .control
 save {" ".join(("done",) + tuple(f"c{bit}" for bit in range(6)) + tuple(saves))}
 tran 5n {stop_us}u 0 10n uic
@@ -60,6 +63,9 @@ meas tran done_at when v(done)={vdd / 2} rise=1
 
 def run_search(corner, name, test_code=None, margin_us=8.0, extra_control="", saves=()):
     """Run a search to done and return (code, done time after reset release in us, figures)."""
+    # without the compiled tuner d_cosim waits for its simulator with no error until the time-out
+    if not TUNER.is_file():
+        raise spice.SimulationError(f"{TUNER} is missing: make rtl builds it")
     cycles = TEST_CYCLES if test_code is not None else FULL_CYCLES
     stop_us = RELEASE_US + cycles * CLK_PERIOD_NS * 1e-3 + margin_us
     deck = chip_bench(corner, stop_us, test_code, extra_control, saves=saves)

@@ -55,8 +55,8 @@ cgaten hpn 0 135f
 * opened at the amplifier inputs, whose gates load a 30 pF node by about 1%
 xint1 hpp hpn bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
 xint2 bpp bpn lpp lpn lp_sense lp_senseref vs vcm vdd 0 integrator
-xcmbp bpip bpin vcm bp_sense bp_senseref ib_bp vdd 0 cmamp
-xcmlp lpip lpin vcm lp_sense lp_senseref ib_lp vdd 0 cmamp
+xcmbp bpip bpin vcm bp_sense bp_senseref ib_bp vs vdd 0 cmamp
+xcmlp lpip lpin vcm lp_sense lp_senseref ib_lp vs vdd 0 cmamp
 xloads hpp hpn bpp bpn lpp lpn bp_sense lp_sense vs 0 filter_loads
 * comparator input and the middle of the pin load
 cpinp bpp 0 0.69p

@@ -17,8 +17,8 @@ xint1 drivep driven bpp bpn bp_sense bp_senseref vs vcm vdd 0 integrator
 * the filter on bp and lp
 xga1 bpn bpp hpp hpn vs vcm vdd 0 ota
 xint2 bpp bpn lpp lpn lp_sense lp_senseref vs vcm vdd 0 integrator
-xcmbp bpp bpn vcm bp_sense bp_senseref ib_bp vdd 0 cmamp
-xcmlp lpp lpn vcm lp_sense lp_senseref ib_lp vdd 0 cmamp
+xcmbp bpp bpn vcm bp_sense bp_senseref ib_bp vs vdd 0 cmamp
+xcmlp lpp lpn vcm lp_sense lp_senseref ib_lp vs vdd 0 cmamp
 xloads hpp hpn bpp bpn lpp lpn bp_sense lp_sense vs 0 filter_loads
 * ga1 drives hp into its own decoupled node
 chpp hpp 0 1

@@ -15,7 +15,7 @@ xreplica vcm vcm vs 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.8 ad=0.145 as=0.145 
 vdrivep drivep vcm dc 0 ac 0.5
 vdriven driven vcm dc 0 ac -0.5
 xdut drivep driven outp outn sense senseref vs vcm vdd 0 integrator
-xcm outp outn vcm sense senseref ib_cm vdd 0 cmamp
+xcm outp outn vcm sense senseref ib_cm vs vdd 0 cmamp
 
 .control
 set num_threads=1

@@ -113,6 +113,7 @@ def main():
     print(f"vsq_step_mv = {1e3 * part.unit['step'][32]:.2f}")
     print(f"compression = {part.compression(32):.4f}")
     print(f"cubic_ratio = {part.cubic_ratio(code):.3f}")
+    print(f"search_compression = {part.search_compression(table, part.square_v())[code]:.4f}")
     print(f"bp_offset_mv = {1e3 * part.integrator['offset_v']:.3f}")
     print(f"cmp_offset_mv = {1e3 * part.comparator['offset_v']:.3f}")
     print(f"cmp_delay_ns = {1e9 * part.comparator['delay_s']:.3f}")

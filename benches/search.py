@@ -98,10 +98,14 @@ def operating_point(corner, code, name, expressions):
     return dict(zip(expressions, spice.need(figures, *expressions)))
 
 
+def node_nets(holder=""):
+    """hp, bp and lp as net pairs, with holder naming the instance above the core, if any."""
+    return {"hp": (f"{holder}xcore.hpp", f"{holder}xcore.hpn"), "bp": ("bpp", "bpn"),
+            "lp": (f"{holder}xcore.lpp", f"{holder}xcore.lpn")}
+
+
 COMMON_MODES = {
-    f"cm_{node}_mv": f"1000*((v({plus}) + v({minus}))/2 - v(vcm))"
-    for node, (plus, minus) in {"hp": ("xcore.hpp", "xcore.hpn"), "bp": ("bpp", "bpn"),
-                                "lp": ("xcore.lpp", "xcore.lpn")}.items()
+    f"cm_{node}_mv": f"1000*((v({plus}) + v({minus}))/2 - v(vcm))" for node, (plus, minus) in node_nets().items()
 }
 
 

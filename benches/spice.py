@@ -21,6 +21,11 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
+# KLU runs the whole-circuit transients and the model's sweeps 1.4 to 1.6 times faster with the
+# same results, but it breaks .noise, so every other deck keeps the default solver
+KLU = ".options klu"
+
+
 class SimulationError(RuntimeError):
     pass
 

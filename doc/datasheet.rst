@@ -8,9 +8,9 @@ Operation
 
 Every unit has a tail-less nfet_01v8_lvt input pair of five 0.5 um fingers a side, with its sources on the shared node vs, which vsbuf drives from a 6-bit res_high_po tap string. Lowering vs raises every unit's overdrive and so G and f_o together, while Q and the peak gain are unit ratios and track the code. A replica input finger in cmgen sets vcm one V_GS above the string's middle tap, so at code 32 every unit runs at the replica's current density and its G follows the constant-gm bias resistor R_B.
 
-The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span from about 0.3 times the mid-code G to 1.6 to 1.8 times it at every corner and crossing (tuning-path testbench, schematic). The bp and lp nodes each have a common-mode amplifier that compares the node with vcm and drives the triode gates under the output branches of the integrator on that node. The hp node is held by the units' own triode sense.
+The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span from about 0.3 times the mid-code G to 1.6 to 1.8 times it at every corner and crossing (tuning-path testbench, schematic). The bp and lp nodes each have a common-mode amplifier that compares the node with vcm and drives the triode gates under the output branches of the integrator on that node. The amplifier's load is a pair of diodes fed from a copy of two unit input fingers, so its gain falls as the code raises the branch current. This holds the loop's phase margin at code 63, where the loop's crossover is highest, and keeps its time constant within 1 us at the lowest code that a search visits. The hp node is held by the units' own triode sense.
 
-After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
+After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. A sum of zero clears it too, because near the lock point an offset at bp splits the votes of the rising and falling edges, and clearing the bit there moves the lock down against the square wave's harmonic bias. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
 
 In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. The group that code_in names must lie within two groups (eight codes) of the code that a full search reaches. At the fast corners code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
 
@@ -88,28 +88,28 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      - limit
    * - f_o before trim, code 32 (MHz)
      - 0.961
-     - 0.758
+     - 0.759
      - 1.220
      -
    * - f_o at codes 0 and 63 (MHz)
-     - 0.296, 1.577
-     - 0.217, 1.331
-     - 0.394, 1.857
+     - 0.308, 1.578
+     - 0.228, 1.331
+     - 0.409, 1.858
      -
    * - f_o error after test-mode trim (%)
-     - 0.27
-     - 0.27
-     - 0.43
+     - 0.34
+     - 1.57
+     - 0.21
      - 4
    * - code after trim
      - 34
-     - 45
+     - 44
      - 23
      -
    * - f_o error after the full search (%)
-     - 0.27 (code 34)
-     - 0.27 (code 45)
-     - 2.14 (code 24)
+     - 0.34 (code 34)
+     - 1.57 (code 44)
+     - 2.34 (code 24)
      - 4
    * - Q at the trimmed code
      - 3.07
@@ -117,19 +117,19 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      - 3.32
      - 2.4 to 3.6
    * - peak gain at the trimmed code
-     - 1.025
-     - 0.963
-     - 1.108
+     - 1.024
+     - 0.964
+     - 1.106
      - 0.891 to 1.122 (1 dB)
    * - HD3, 200 mVpp differential at f_o (dBc)
-     - -69.6
-     - -59.3
-     - -66.6
+     - -69.5
+     - -56.4
+     - -66.7
      - -36
    * - output noise, 0.5 to 2 MHz at 105 C (uVrms)
      - 165.9
-     - 154.3
-     - 180.2
+     - 154.2
+     - 180.1
      - 200
    * - unit noise factor xi at 1 MHz, 105 C
      - 8.65
@@ -142,9 +142,9 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      - 182
      -
    * - delay of the square wave's fundamental at the gK gates behind cmp_clk (ns)
-     - 1.40
+     - 1.38
      - 1.33
-     - 1.55
+     - 1.59
      -
    * - unit-to-replica current density at code 32
      - 1.017
@@ -152,12 +152,12 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      - 1.034
      - 0.95 to 1.05
    * - supply power at 1.8 V, larger of search and normal operation (mW)
-     - 0.825 (search), 0.736 (normal)
+     - 0.827 (search), 0.738 (normal)
      -
      -
      - 1.2
 
-Over ten fixed-seed mismatch samples at tt, Q ranges from 2.93 to 3.31, the peak gain from 0.987 to 1.049, bp and lp stay within 5.7 mV of vcm, hp within 50 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.5 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators) give Q from 3.09 to 3.78 and a peak gain from 1.04 to 1.21, and ten at slow_cold give Q from 2.77 to 3.09. The search's power is the average over reset release to done, and step 2 (code 48 at tt) draws 1.098 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+Over ten fixed-seed mismatch samples at tt, Q ranges from 2.97 to 3.28, the peak gain from 0.988 to 1.044, bp and lp stay within 4.5 mV of vcm, hp within 50.3 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.5 to +4.6 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators) give Q from 3.17 to 3.66 and a peak gain from 1.058 to 1.180, and ten at slow_cold give Q from 2.80 to 3.07 and a peak gain from 0.940 to 0.995. The search's power is the average over reset release to done, and step 2 (code 48 at tt) draws 1.100 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
 
 The bandpass response at codes 0, 32 and 63 at tt and the output noise density at 105 C come from the same run (model and noise benches, transistor AC and .noise).
 
@@ -165,7 +165,7 @@ The bandpass response at codes 0, 32 and 63 at tt and the output noise density a
 
 .. image:: plots/noise_density.png
 
-At the seven crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V and at 105 C and 1.7 V with low passives, and sf and fs at 27 C and 1.8 V with the passives high and low), the trim bench reaches 0.17 to 3.38% from 1 MHz with Q from 2.82 to 3.34 and a peak gain from 0.931 to 1.121, and untrimmed f_o at code 32 lies between 0.697 and 1.373 MHz (crossings runs of the trim bench, schematic with the integrator extracted, figures in the design notes). The largest error is at ff, 105 C and 1.7 V, where test mode ends one code above the nearest, and the peak gain at ff, -40 C and 1.9 V is 0.001 inside its 1 dB limit. At ss, 105 C and 1.7 V the lock sits four codes below code 63, whose f_o is 1.059 MHz.
+At the seven crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V and at 105 C and 1.7 V with low passives, and sf and fs at 27 C and 1.8 V with the passives high and low), the trim bench reaches 0.34 to 3.57% from 1 MHz with Q from 2.82 to 3.34 and a peak gain from 0.931 to 1.117, and untrimmed f_o at code 32 lies between 0.697 and 1.374 MHz (``make crossings``, schematic with the integrator extracted, figures in the design notes). The largest error is at ff, 105 C and 1.7 V. At ss, 105 C and 1.7 V the lock sits four codes below code 63, whose f_o is 1.060 MHz.
 
 Tuning model
 ------------
@@ -188,7 +188,7 @@ The Python model in model/ predicts what the tuner will find from short block be
    * - the summer with integrator 1 and its amplifier, and integrator 2 with its amplifier and the ga0 inputs, stepped through ten codes of a search
      - each node's common-mode kick per code of step and its fast and slow time constants
 
-The filter is then the three node equations of hp, bp and lp, with each unit's G taken at its input node's common mode. Their solution gives f_o, Q and the peak gain at every code, the third harmonic from each unit's cubic term, and the output noise from each unit's current noise. The plant that the tuner sees is the biquad of that f_o, Q and gain, driven by the square wave with the unit's compression at its step, advanced exactly over each clock period, with f_o moved after each code step by the nodes' common-mode errors as they settle, and sampled at the comparator's edges with integrator 2's offset less the comparator's threshold. The search itself is a cycle-by-cycle copy of rtl/tuner.sv.
+The filter is then the three node equations of hp, bp and lp, with each unit's G taken at its input node's common mode. Their solution gives f_o, Q and the peak gain at every code, the third harmonic from each unit's cubic term, and the output noise from each unit's current noise. The plant that the tuner sees is the biquad of that f_o, Q and gain, driven by the square wave with the unit's compression at its step, with f_o lowered by the unit's describing gain at bp's fundamental during the search, advanced exactly over each clock period, with f_o moved after each code step by the nodes' common-mode errors as they settle, and sampled at the comparator's edges with integrator 2's offset less the comparator's threshold. The search itself is a cycle-by-cycle copy of rtl/tuner.sv.
 
 .. list-table::
    :header-rows: 1
@@ -199,46 +199,46 @@ The filter is then the three node equations of hp, bp and lp, with each unit's G
      - fast_hot
      - limit
    * - model f_o at codes 0, 32 and 63 (MHz)
-     - 0.299, 0.964, 1.577
-     - 0.220, 0.762, 1.334
-     - 0.397, 1.223, 1.852
+     - 0.312, 0.965, 1.578
+     - 0.231, 0.763, 1.334
+     - 0.413, 1.224, 1.852
      -
    * - transistor f_o at the same codes, whole filter by AC (MHz)
-     - 0.296, 0.961, 1.577
-     - 0.217, 0.758, 1.331
-     - 0.394, 1.220, 1.857
+     - 0.308, 0.961, 1.578
+     - 0.228, 0.759, 1.331
+     - 0.409, 1.220, 1.858
      -
    * - model_agreement, worst over those codes and the model's lock code (%)
-     - 1.12
-     - 1.58
-     - 0.95
+     - 1.17
+     - 1.62
+     - 1.01
      - 2
    * - code after the model's full search (transistor trim bench in brackets)
      - 34 (34)
-     - 45 (45)
-     - 23 (23)
+     - 45 (44)
+     - 24 (23)
      -
    * - f_o error after the model's full search (%)
-     - 0.61
-     - 0.61
-     - 0.02
+     - 0.68
+     - 0.63
+     - 2.76
      - 4
    * - model Q and peak gain at that code
-     - 3.08, 1.028
+     - 3.08, 1.027
      - 2.98, 0.991
-     - 3.21, 1.071
+     - 3.20, 1.067
      -
    * - model HD3 at 200 mVpp (dBc) and noise from 0.5 to 2 MHz at the corner's temperature (uVrms)
-     - -71.9, 144.8
+     - -71.9, 144.7
      - -73.7, 114.8
-     - -69.7, 181.7
+     - -69.7, 181.3
      -
 
-Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.07 to 1.46% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.5 to +1.9 mV in the samples' block benches. The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
+Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.10 to 2.30% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.5 to +1.9 mV in the samples' block benches. The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
 
 .. image:: plots/fo_code.png
 
-Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 4.32% from 1 MHz, against 2.70% at tt and 2.54% at fast_hot. Test mode from each of the 64 start codes keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all three corners (``test_mode_direction_failures`` is 0).
+Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 1.23% from 1 MHz, against 0.68% at tt and 2.76% at fast_hot. Test mode from each of the 64 start codes keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all three corners (``test_mode_direction_failures`` is 0).
 
 Tuner logic
 -----------
@@ -257,20 +257,20 @@ rtl/tuner.sv is checked by a cocotb testbench in Icarus with the model's plant a
    * - outputs unknown after reset
      - 0
    * - standard cells, of which flip-flops, and cell area
-     - 197, 31, 2040 um2 on a die of 67.3 by 67.3 um
+     - 191, 31, 1996 um2 on a die of 66.3 by 66.3 um
    * - routing DRC and antenna violations
      - 0 and 0
    * - worst setup and hold slack, slow corner (ss, 100 C, 1.60 V, maximum RC), 5% derate
-     - 195.97 ns and 0.77 ns
+     - 196.23 ns and 0.82 ns
    * - worst setup and hold slack, fast corner (ff, -40 C, 1.95 V, minimum RC), 5% derate
-     - 198.48 ns and 0.18 ns
+     - 198.64 ns and 0.19 ns
 
 rst_n is timed as a synchronous input, so its release must come from logic clocked by clk.
 
 Drift and repeat search
 -----------------------
 
-The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift``, schematic with the integrator extracted), f_o moves 7.5 to 16.0% over -40 to 105 C and 5.4 to 6.3% over 1.7 to 1.9 V, which is about 0.08 to 0.11% a degree and 2.3 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, which with a trim error below 0.7% (trim bench, nominal corners) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
+The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift``, schematic with the integrator extracted, run on an earlier state of the design whose common-mode amplifiers had a fixed resistive load and not repeated since), f_o moves 7.5 to 16.0% over -40 to 105 C and 5.4 to 6.3% over 1.7 to 1.9 V, which is about 0.08 to 0.11% a degree and 2.3 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, which with the largest trim error of 1.57% (trim bench at slow_cold, README's run) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
 
 Layout
 ------
@@ -305,8 +305,7 @@ Limitations
 The following are open and listed in signoff/pending:
 
 - With the code frozen, f_o drifts with temperature and supply after the search, so the search must be repeated by an rst_n pulse (see Drift and repeat search). No compensated R_B could be shown in simulation, and the supply share alone is 5 to 6%.
-- Under mismatch at fast_hot, Q reaches 3.78 in one of ten samples and the peak gain exceeds 1 dB in most of them.
+- Under mismatch at fast_hot, one sample in ten reaches a Q of 3.66 and a peak gain of 1.180, beyond 3.6 and 1 dB.
 - Integrator 2's DC offset at bp is about 4.3 mV at one sigma, three times what the lock's dead zone allows together with the comparator. The model takes both offsets, but no common limit is set.
 - At fast_hot one PMOS cascode of the hp load units is in triode at DC, and at the current peaks of a 200 mVpp input some mirror devices leave saturation at every corner. HD3 stays within its limit.
-- The bp common-mode loop's time constant at the lowest codes that a search visits at the fast corners is 1.2 to 1.7 us rather than 1 us.
-- The model's stress search at slow_cold misses 4%, and the slow part of the common mode's settling in its plant is only roughly fitted.
+- The slow part of the common mode's settling is only roughly fitted in the model's plant.

@@ -78,11 +78,40 @@ Q over mismatch samples (attempt 1)
 Common-mode amplifier margin at code 63
    With the I_B-referred string the branch current at code 63 is about 2.7 times that at code 32, and the bp and lp loops' crossover grows about as its square, to 3.3 MHz at code 63. With the amplifier's 1.35 Mohm load the phase margin there was 32, 25 and 37 degrees at tt, slow_cold and fast_hot and 30 to 42 degrees at the sf and fs crossings (cmfb_loop, schematic). Fix: 520 kohm, a gain near 11, which gives 57, 49 and 60 degrees at code 63 (cmfb_loop at codes 8, 16 and 63, schematic). The time constant at code 16, the lowest code that a search visits at the fast corners, is then 1.21 to 1.72 us for bp and 0.80 to 1.03 us for lp, and 3.5 to 5.2 us at code 8, against the plan's 1 us.
 
+Common-mode amplifier time constant at code 16
+   With the 520 kohm load the bp loop's time constant at code 16 was 1.21 to 1.72 us over tt, slow_cold and fast_hot and 2.43 us at sf_high, against the plan's 1 us, and a longer resistor cost margin at code 63. Cause: from code 16 to 63 the bp loop's transconductance grows 26 times at slow_cold while the amplifier's gain stays fixed. bp is also only 0.59 to 0.67 times as fast as lp at code 16, because hp sits 19 to 24 mV below vcm there and lowers the first integrator's branch current. A longer resistor has a second cost. Its poly parasitic (about 110 fF at 3 Mohm, half at each end) adds to the 110 fF of sense wiring in the drawn integrator and lowers the amplifier's output pole, which sets the margin at code 63. In scratch decks of cmfb_loop at slow_cold, 3 Mohm beside the new load gave 53 degrees at code 63 but left bp at 1.21 us at sf_high, and 10 Mohm fell to 41 degrees. Fix: the resistor is replaced by two weak-inversion diodes on one gate between sense and senseref, fed 2 to 1 from two unit fingers in series on vcm and vs. Their conductance follows the branch current (0.5 uS at code 16 and 2.2 uS at code 63 at slow_cold), so the amplifier's gain falls from about 31 to 9 over those codes. The amplifier gains a vs port and draws about 0.3 uA more at code 32 at slow_cold. cmfb_loop on the schematic with the integrators extracted then gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - bp time constant at code 16 (us)
+        - lp time constant at code 16 (us)
+        - lowest bp or lp phase margin (degrees, at code 63)
+      * - tt
+        - 0.617
+        - 0.407
+        - 68.2
+      * - slow_cold
+        - 0.640
+        - 0.401
+        - 57.9
+      * - fast_hot
+        - 0.564
+        - 0.380
+        - 71.1
+      * - sf_high
+        - 0.943
+        - 0.571
+        - 71.3
+
+   The other six crossings gave 0.41 to 0.66 us for bp at code 16 and 63.5 to 69.3 degrees for bp and lp. At code 8 bp is still 1.22 to 1.41 us at the three corners. A 1 mV mismatch between the two diodes moves bp by 0.08 mV at code 63 and 0.03 mV at code 32 (slow_cold), and the ac bench's ten samples at tt gave Q from 2.968 to 3.284 with bp within -2.5 to +4.5 mV and lp within -1.7 to +2.6 mV of vcm. hd3 at tt read -69.54 dBc at code 33. The lock bench at fast_hot ended at code 24 with f_o 1.0234 MHz (+2.34%), as with the resistor (code 24, +2.14%), and its largest node common-mode errors over the vote windows were 2.58 mV on bp and 2.52 mV on lp against 2.51 and 2.39 mV. Only the second window improved (bp from 2.51 to 1.71 mV). The other windows stayed near 1.4 to 1.7 mV, and the first window's peak came at the same instant (35.93 us) in both runs, so these errors are not set by the loop's time constant. At fast_hot code 63 the operating point of cmfb_loop needs source stepping after gmin stepping fails, and it converges there.
+
 Q over mismatch samples at slow_cold and fast_hot (attempt 1)
-   ``make mismatch`` ran the ac bench's ten fixed-seed samples at slow_cold and fast_hot on the design of the README's run (extracted integrators). slow_cold gave Q from 2.77 to 3.09 and a peak gain from 0.94 to 0.99. fast_hot gave Q from 3.09 to 3.78, with one sample (3.78) above the specification's 3.6, and a peak gain from 1.04 to 1.21, beyond 1 dB in most samples, with bp and lp within 8.5 mV of vcm. Cause: fast_hot's nominal Q is 3.32 against the plan's 3.25, so the mismatch share of about 10% carries it past 3.6, and the peak gain follows Q because both come from the integrators' residual excess phase. Proposed next step: more R_z lead or a smaller spread of excess phase over the corners, with tt near 3.0 and slow_cold kept above 2.4 under mismatch.
+   ``make mismatch`` ran the ac bench's ten fixed-seed samples at slow_cold and fast_hot on the design of the 99-minute fresh-clone run below, before the amplifiers' code-following load (extracted integrators). slow_cold gave Q from 2.77 to 3.09 and a peak gain from 0.94 to 0.99. fast_hot gave Q from 3.09 to 3.78, with one sample (3.78) above the specification's 3.6, and a peak gain from 1.04 to 1.21, beyond 1 dB in most samples, with bp and lp within 8.5 mV of vcm. Cause: fast_hot's nominal Q is 3.32 against the plan's 3.25, so the mismatch share of about 10% carries it past 3.6, and the peak gain follows Q because both come from the integrators' residual excess phase. Proposed next step: more R_z lead or a smaller spread of excess phase over the corners, with tt near 3.0 and slow_cold kept above 2.4 under mismatch.
 
 Q over the corners (diagnosis for attempts 2 and 3)
-   Scratch decks of the whole core's AC at each corner's trimmed code (33 at tt, 45 at slow_cold, 23 at fast_hot), built from the netlists of the README's sign-off run with the integrators extracted, gave Q of 3.09, 2.90 and 3.34. The phase of bp over hp and of lp over bp at 1 MHz put both integrators 0.65 degree ahead at slow_cold, within 0.1 at tt and 0.5 to 0.6 behind at fast_hot. R_z C gives 1.82, 1.46 and 1.15 degrees of lead at slow_cold, tt and fast_hot, so the rest of the integrator lags 1.15, 1.38 and 1.68 degrees. Both follow the capacitor corner. A low C lowers the lead, and it also lowers the lock code and so the mirror current, which moves the mirror poles down. With R_z removed Q read 3.24, 3.40 and 3.60. Holding hp's common mode at vcm ideally moved Q by 0.06 or less, 0.2 pF more on each hp side raised it by 0.05 to 0.07, and mirrors shortened to l = 1.5 (NMOS) and 0.7 (PMOS) at the same W/L lowered every corner by 0.06 to 0.12 and left the spread at 0.37.
+   Scratch decks of the whole core's AC at each corner's trimmed code (33 at tt, 45 at slow_cold, 23 at fast_hot), built from the netlists of an earlier sign-off run with the integrators extracted, gave Q of 3.09, 2.90 and 3.34. The phase of bp over hp and of lp over bp at 1 MHz put both integrators 0.65 degree ahead at slow_cold, within 0.1 at tt and 0.5 to 0.6 behind at fast_hot. R_z C gives 1.82, 1.46 and 1.15 degrees of lead at slow_cold, tt and fast_hot, so the rest of the integrator lags 1.15, 1.38 and 1.68 degrees. Both follow the capacitor corner. A low C lowers the lead, and it also lowers the lock code and so the mirror current, which moves the mirror poles down. With R_z removed Q read 3.24, 3.40 and 3.60. Holding hp's common mode at vcm ideally moved Q by 0.06 or less, 0.2 pF more on each hp side raised it by 0.05 to 0.07, and mirrors shortened to l = 1.5 (NMOS) and 0.7 (PMOS) at the same W/L lowered every corner by 0.06 to 0.12 and left the spread at 0.37.
 
 Q over mismatch samples at slow_cold and fast_hot (attempt 2)
    R_z grew from 133 to 178 ohm a side (l = 5 in each of its two segments). The same scratch decks gave Q of 2.75, 2.95 and 3.20 and a peak gain of 0.909, 0.980 and 1.064 at slow_cold, tt and fast_hot. With the mismatch spread of attempt 1 (up to 14% above nominal in Q and 9% in gain at fast_hot), fast_hot reaches about 3.65 and 1.16, so the attempt misses. Cause: R_z shifts every corner by about the same amount and leaves the spread of 0.45 between slow_cold and fast_hot.
@@ -90,11 +119,86 @@ Q over mismatch samples at slow_cold and fast_hot (attempt 2)
 Q over mismatch samples at slow_cold and fast_hot (attempt 3)
    R_z became a met1 resistor (res_generic_m1, w = 0.5, 201 ohm a side at tt), whose temperature coefficient of 3.2e-3 per kelvin cancels the resistor corner at slow_cold and fast_hot (387, 402 and 404 ohm per 1496 um segment at slow_cold, tt and fast_hot). The scratch decks gave Q of 2.76, 2.88 and 3.06 and a peak gain of 0.913, 0.956 and 1.019, which attempt 1's mismatch spread carries to at most 3.49 and 1.112 at fast_hot and to 0.891 at slow_cold, the edge of the peak_gain row. At ss, 105 C and 1.7 V with high passives the resistor is 44% above its tt value, and Q fell to 2.41 with a peak gain of 0.79 at code 59, against 2.81 and 0.93 with the poly R_z. The attempt is rejected, because its flat value holds only for the pairing of the resistor corner with temperature in slow_cold and fast_hot. The same decks put the present design's peak gain at 1.125 at ff, -40 C and 1.9 V with low passives (code 20), where the trim bench's own AC later read 1.121, inside the 1.122 of the peak_gain row by 0.001 (Crossings below). Next step: a lead that follows the lock G rather than R C, such as R_z drawn as a triode device whose conductance follows the pairs' G, which would hold the lead constant at lock and leave the units' own spread of about 0.5 degree.
 
+Q over mismatch samples at slow_cold and fast_hot (present design)
+   ``make mismatch`` ran again on the design of the 79-minute fresh-clone run, with the amplifiers' code-following load (schematic, integrators extracted). slow_cold gave Q from 2.80 to 3.07 and a peak gain from 0.940 to 0.995. fast_hot gave Q from 3.17 to 3.66 and a peak gain from 1.058 to 1.180, where sample 4 alone lies outside both the specification's 3.6 and the peak_gain row's 1.122, and every other sample is within both. bp and lp stayed within 5.4 mV of vcm and hp within 79 mV. On the design with a fixed amplifier load fast_hot had given 3.09 to 3.78 and 1.04 to 1.21. Which of the changes since then narrowed the spread was not isolated. The case still holds for one sample in ten, so the item stays open with the next step of attempt 3.
+
 Q and peak gain high with the drawn integrators
    With R_z at 92 ohm a side, set on the schematic, the trim bench with both integrators extracted read Q of 3.45 and a peak gain of 1.15 at fast_hot and Q of 3.21 at tt (a signoff run of this session, before the operating-point fix). Cause: the drawn unit lags 0.36 to 0.49 degrees more than its schematic, from wire capacitance on the mirror nodes, and Q and the peak gain both rise with the integrators' excess phase. Fix: R_z of 133 ohm a side (two 265 ohm segments), which gave Q of 3.07, 2.90 and 3.32 and a peak gain of 1.025, 0.963 and 1.108 at tt, slow_cold and fast_hot (.ci/run on a fresh clone).
 
 Comparator input capacitance on the bp node
    The comparator came out at 0.44 pF a side instead of the 20 fF first assumed, which put bp 0.42 pF heavier than lp and raised Q by about 2%. Fix: the extra lp capacitor is 0.69 pF, the comparator input plus the centre of the output load.
+
+Saturation margin of the PMOS stack at fast_hot (attempt 1)
+   The last sign-off run's margins bench read -78.0, -44.5 and -89.8 mV at codes 0, 32 and 63 at fast_hot (extracted integrators), all in the gmr and hp-fed integrator units. Scratch operating points of the whole core, built from that run's netlists with the schematic integrator, showed three causes. The diode xmpdp and its cascode share V_SG of the diode between their two V_DSAT, and at code 32 that was 0.533 V against 0.321 and 0.211 V, so no pcas could hold both. At code 0 hp sat 57 mV below vcm, so the gmr pairs carried 0.06 uA a finger against 0.15 uA in the vcm-fed bias finger, and pcas fell far enough to put the cascode in triode. At code 63 xmpcp had 0.42 V against a V_DSAT of 0.51 V, because the ncas diodes took 1.48 V. In the first attempt one finger on each input replaced the vcm finger, the six PMOS cascodes grew from w = 3.75 to 11.25, the pcas diode became w = 0.42 l = 1.35, and ncas came from two separate lvt diodes (w = 0.84, l = 1.2). The scratch decks then gave +32.0 mV at fast_hot code 32, but -22.3 mV at code 0 in an NMOS cascode, and at code 63 an operating point with hp 0.39 V above vcm and integrator 1's xmpbcp in triode. Cause: the separate diodes lifted ncas at low current and let it rise too slowly at high current, so the NMOS mirrors could not follow hp upward once pcas followed the pair current. The attempt was rejected, and the next one kept a long diode for ncas.
+
+Saturation margin of the PMOS stack at fast_hot (attempt 2)
+   The PMOS change of attempt 1 with the original ncas diodes (two lvt devices of l = 5.5 with their gates on ncas) left xmpcp at -77.6 mV at fast_hot code 63 in the same scratch decks. With both devices shortened to l = 4.25 the decks gave +7.5, +32.0 and +28.1 mV at fast_hot codes 0, 32 and 63, and +22.0, +34.4 and +38.6 mV at ss, 105 C and 1.7 V with high passives, but -3.1 mV at slow_cold code 63 in integrator 2's NMOS output mirror. Cause: an lvt diode cannot put ncas low enough for xmpcp at fast_hot code 63 and high enough for the NMOS mirrors at slow_cold, where their needs differ by the triode drop and the threshold's spread.
+
+Saturation margin of the PMOS stack at fast_hot (attempt 3)
+   The ncas diodes of attempt 2 became regular-threshold nfet_01v8 devices of l = 3.25, which lift ncas by about 0.1 V at slow_cold and keep its slope. ota_core then no longer used vcm, so the attempt removed that port from ota_core and the integrator and from every deck that instantiates them. The margins bench, run alone at each corner by ``signoff sim`` with the integrators extracted (the last row at slow_cold with the temperature set to 105 C), read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - code 0 (mV)
+        - code 32 (mV)
+        - code 63 (mV)
+        - current peaks (mV)
+      * - tt
+        - 72.7
+        - 62.9
+        - 72.9
+        - -10.4
+      * - slow_cold
+        - 86.8
+        - 76.9
+        - 44.1
+        - -24.3
+      * - fast_hot
+        - 9.2
+        - 32.0
+        - 34.1
+        - -65.7
+      * - ss, 105 C, 1.7 V, high passives
+        - 71.1
+        - 51.6
+        - 25.4
+        - -67.1
+
+   With this attempt the DC margins held at every code and corner. The current peaks of the 200 mVpp sine still miss at every corner, though fast_hot improved from -133.2 mV and tt from -27.3 mV. At fast_hot the hp-fed units' diode and cascode both fall short at the peaks, because the low side's current drops to near code 0's while pcas follows the mean of both sides. At slow_cold and the hot slow crossing the NMOS mirrors of the integrators miss. The same changes moved the integrator's excess phase to -0.01, +0.28 and -0.25 degrees at tt, slow_cold and fast_hot (integrator_phase), the common-mode phase margin to 56.7, 48.9 and 59.5 degrees (cmfb_loop) and the output noise at fast_hot to 182.2 uVrms (noise), each from ``signoff sim`` with the integrators extracted. They were +0.09, +0.37 and -0.16 degrees, 57.2, 49.3 and 60.1 degrees and 180.2 uVrms before. Each unit spends two finger currents of twelve on pcas, against one of eleven before, about 9% more OTA current. The power bench was not run on this attempt.
+
+   The trim bench at fast_hot (``signoff sim``, integrators extracted) then read code 23, f_o 0.9913 MHz (0.87%), no direction failure, Q of 3.403 and a peak gain of 1.1375, which misses the peak_gain row's 1.122 (3.317 and 1.108 before). The attempt is therefore not landed. Cause: the wider cascodes add lag in every unit and capacitance on hp, and Q and the peak gain rise with both. Next step: R_z from l = 3.4 to 4.2 a segment (about 164 ohm a side). AC of the whole core at the last sign-off run's trimmed codes (23, 34 and 44), with the R_z lengths edited in the extracted integrator, gave Q of 3.330, 3.058 and 2.863 and a peak gain of 1.113, 1.019 and 0.951 at fast_hot, tt and slow_cold, against 3.403, 3.134 and 2.943 and 1.1375, 1.045 and 0.979 with l = 3.4. The trim bench must confirm this at the three corners, and at ff, -40 C and 1.9 V with low passives, where the peak gain had only 0.001 to spare. The current peaks need more budget for the diode-side stack at low current, such as a narrower PMOS diode, with xmpcp's room at fast_hot code 63 checked again.
+
+Saturation margin of the PMOS stack at fast_hot (attempt 4)
+   Attempt 3's circuit was kept and the four R_z segments of the integrator were lengthened from l = 3.4 to 4.2, the step that the scratch AC of attempt 3 proposed. The layout script takes the segment length from the schematic, and ``signoff run`` on the integrator configuration passed with no DRC violation, an LVS match of 179 devices and 9 ports, and a unity-gain frequency of 0.996352, 0.78884 and 1.26461 MHz at tt, slow_cold and fast_hot on the extracted netlist. The trim bench then ran alone at fast_hot (``signoff sim signoff/arbitune.toml trim --corner fast_hot``) and at ff, -40 C and 1.9 V with low passives (``signoff sim benches/crossings.toml trim --corner ff_cold``), each on the schematic with the integrators extracted:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - code (group)
+        - f_o in MHz (error %)
+        - Q
+        - peak gain
+        - direction failures
+        - untrimmed f_o at codes 0, 32 and 63 (MHz)
+      * - fast_hot
+        - 23 (20)
+        - 0.99417 (0.5832)
+        - 3.3299
+        - 1.1097
+        - 0
+        - 0.40588, 1.2159, 1.8735
+      * - ff_cold
+        - 20 (20)
+        - 0.974 (2.5998)
+        - 3.3811
+        - 1.1312
+        - 0
+        - 0.39802, 1.3704, 2.379
+
+   At fast_hot the bench met the fo_trim, q, peak_gain and trim_directions rows, with Q and the peak gain back near the 3.317 and 1.108 of the present design in the last sign-off run. At ff_cold it met fo_trim, q and trim_directions but missed the peak_gain row's 1.122 by 0.009, where the present design reads Q of 3.34 and a peak gain of 1.121 at the same code (Crossings). The attempt is therefore not landed, and the other benches (margins, trim at tt and slow_cold, noise, cmfb_loop, integrator_phase, vsbuf_loop, hd3, power and lock) were not run on it. Cause: the R_z step was sized from AC at the three main corners only. At ff_cold the PMOS change raises Q and the peak gain by more than the longer R_z takes back, and the 0.001 of room that the present design had there cannot absorb the rest. Next step: size the lead on ff_cold first, either a longer R_z with slow_cold's peak gain checked against the row's 0.891 or cascodes narrower than w = 11.25 that add less lag, and confirm it with the trim bench at ff_cold before the other corners.
 
 Tuning path
 -----------
@@ -147,6 +251,46 @@ Lock path and tuner
 bp offset (attempt 1)
    bp's DC level is integrator 2's input offset, and it read 4.1 mV sigma over the ac bench's ten fixed-seed samples at tt. Scratch operating points of the whole core at each sample's trimmed code, from the same sign-off run's netlists with the integrators extracted, had each device group of both integrators doubled in area at the same W/L. The input pairs gave 4.25 mV sigma, the NMOS mirrors 3.92, the triode devices 4.05 and the PMOS mirrors 2.87, so the PMOS mirrors carry most of the offset and the input devices almost none. Growing the input devices, the remedy that the design review names, therefore cannot reach the plan's 4 mV at 3 sigma for both offsets together. The PMOS mirrors would need about ten times their area, which would lower their pole by the same factor and add several degrees of lag. The attempt is not landed. Next step: storing the offset of bp and the comparator together on the comparator before the search, with the input muted.
 
+bp offset (attempt 2)
+   The cmgen arms were lengthened from 120 to 160 um, which raised the square-wave step at slow_cold from 107.5 to 142.8 mV. The model bench at slow_cold (schematic, integrators extracted) then gave forced_q_offset_worst_pct of 2.44% against 4.32%, with the lock still at code 45, compression 0.9947 and cubic_ratio -0.328. The model's f_o table is small-signal, however, and a larger step raises bp's amplitude during the search, where the units' cubic term lowers the integrators' G and with it f_o. Scaling the model's f_o table by that term as a describing function (bp's fundamental, 4/pi of the step times the peak gain, on both integrators) was checked against the transistor search by replaying the block benches of the last sign-off run. It ends at codes 45, 34 and 24 at slow_cold, tt and fast_hot, as the lock bench does, where the small-signal model ends at 23 at fast_hot. Counted this way the longer arms gain nothing at slow_cold, because the largest 3-sigma offset that holds 4% at Q = 2.4 stays at 8.4 mV for a step of 107 or 143 mV, and at fast_hot, where the step grows to about 250 mV, the search ends at code 25, 5.1% from 1 MHz, with no offset at all. No step reached the 13.2 mV at any corner, since the amplitude that narrows the dead zone also adds compression. The change is not landed. Next step: the decision for a zero vote sum.
+
+bp offset (attempt 3)
+   Near the lock point an offset at bp splits the votes of rising and falling edges, so a decision inside the dead zone sums to zero. A zero sum kept the bit, which moved the lock up by half the dead zone, on top of the square wave's harmonic bias (+2.2% at Q = 2.4) and the compression above. The logic and the model's search now count a zero sum as above and clear the bit, which moves the lock down by the same amount, against those two. The step is unchanged. This departs from the rule of the architecture's Lock section, under which a zero sum keeps the bit so that the search's rounding down partly cancels the harmonic bias, because with the offsets of the mismatch samples the dead zone, not the rounding, sets the last decision.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - slow_cold
+        - tt
+        - fast_hot
+      * - forced_q_offset_worst_pct (model bench)
+        - 1.25
+        - 1.49
+        - 0.02
+      * - the same, zero sum keeping the bit (last sign-off run)
+        - 4.32
+        - 2.70
+        - 2.54
+      * - lock code, model bench
+        - 45
+        - 34
+        - 23
+      * - 13.2 mV at the model's own Q, worst % (replay)
+        - 1.25 (was 2.47)
+        - 1.49 (was 2.69)
+        - 0.02 (was 0.02)
+      * - forced Q and offset with compression counted, worst % (replay)
+        - 1.25 (was 4.32)
+        - 0.61 (was 4.77)
+        - 2.54 (was 5.09)
+      * - largest 3-sigma offset within 4% at Q = 2.4, mV (replay)
+        - 34 (was 10.9)
+        - 51 (was 18.3)
+        - 58 (was 27.6)
+
+   The model bench figures are from the schematic with the integrators extracted, and the model found no test-mode direction failure at any corner. The replay rows run the model's search on the block benches of the last sign-off run. The trim bench at slow_cold (schematic, integrators extracted) still ends at code 45, 1.0028 MHz (0.27%), with Q 2.897, peak gain 0.963 and no direction failure, the codes from the groups below and above being 43 and 48. The lock bench (same netlists) ends at code 24, 1.0214 MHz (2.14%), at fast_hot as before, and at code 44, 0.9841 MHz (-1.59%), at slow_cold, where it ended at 45 (0.27%) with a zero sum kept. Its last decision at code 45 therefore summed to zero, so code 45 sits inside the dead zone of the transistor search at slow_cold, while test mode decides it below with a negative sum. The logic bench passes its 536 checks against the model, and the flow has no violation, with 196.2 ns of setup and 0.19 ns of hold slack at its fast corner.
+
 Comparator offset
    An lvt input pair needed too much area for the offset. Fix: nfet_01v8, which has 0.6 times the threshold mismatch for the same root area. Latch pairs of W 2 and an input pair of W 8 still gave 1.61 and then 1.05 mV sigma, so the cross-coupled pairs are W 4 L 1 and the preamplifier gain is 13.
 
@@ -179,6 +323,8 @@ Crossings
      - 30.6 to 41.6 degrees at every crossing, a miss of the 45 degree row. Mended by the 520 kohm load (design note above)
    * - cmfb_loop, 520 kohm
      - 53.3 to 63.2 degrees at all seven; bp time constant at code 16 from 0.89 (fs_low) to 2.43 us (sf_high)
+   * - cmfb_loop, code-following diode load
+     - 63.5 to 68.2 degrees at all seven; bp time constant at code 16 from 0.41 (fs_low) to 0.94 us (sf_high)
    * - trim, ss_hot (1.35 Mohm amplifier load)
      - code 59 (group 56), f_o 1.0231 MHz (2.31%), Q 2.82, peak gain 0.93, no direction failure
    * - trim, ff_cold (1.35 Mohm amplifier load)
@@ -240,6 +386,62 @@ The trim bench then ran at all seven crossings with the 520 kohm amplifier load 
 
 ff_cold's peak gain of 1.121 sits 0.001 inside the 1.122 of the peak_gain row. At ff_hot_low test mode ended one code above the nearest one (code 25, about 1.009 MHz by interpolation between codes 23 and 26), where a code moves f_o by about 2.4%. At ss_hot the lock sits four codes inside the top of the range.
 
+``make crossings`` ran again on the design of the 79-minute fresh-clone run, with the amplifiers' code-following load (schematic with the integrator extracted, three corners at a time). Every trim run met the fo_trim, q, peak_gain and trim_directions rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - f_o in MHz (error %)
+     - Q
+     - peak gain
+     - untrimmed f_o at codes 0, 32 and 63 (MHz)
+   * - ss_hot
+     - 59 (group 56)
+     - 1.0235 (2.35)
+     - 2.82
+     - 0.931
+     - 0.239, 0.697, 1.060
+   * - ff_cold
+     - 20 (group 20)
+     - 0.9755 (2.45)
+     - 3.34
+     - 1.117
+     - 0.398, 1.374, 2.385
+   * - ff_hot_low
+     - 26 (group 24)
+     - 1.0357 (3.57)
+     - 3.28
+     - 1.093
+     - 0.402, 1.175, 1.713
+   * - sf_high
+     - 46 (group 44)
+     - 1.0075 (0.75)
+     - 2.88
+     - 0.956
+     - 0.234, 0.763, 1.291
+   * - sf_low
+     - 23 (group 20)
+     - 0.9756 (2.44)
+     - 3.25
+     - 1.085
+     - 0.411, 1.201, 1.919
+   * - fs_high
+     - 43 (group 40)
+     - 0.9966 (0.34)
+     - 2.93
+     - 0.975
+     - 0.240, 0.797, 1.333
+   * - fs_low
+     - 23 (group 20)
+     - 1.0125 (1.25)
+     - 3.31
+     - 1.104
+     - 0.422, 1.244, 1.939
+
+The same run gave a vsbuf phase margin of 74.8 to 80.2 degrees, a common-mode phase margin of 63.5 to 68.2 degrees with bp's time constant at code 16 from 0.41 (fs_low) to 0.94 us (sf_high), a bias start-up ratio of 1.000 and an integrator excess phase of -0.16 to +0.39 degrees, where sf_high still lies outside the stretch row's 0.35. ff_cold's peak gain moved from 1.121 to 1.117, and ff_hot_low's error from 3.38 to 3.57% at the same code 26.
+
 Model
 -----
 
@@ -271,6 +473,9 @@ A sample's model is not that sample's filter
 
 One time constant for a node's settling
    The settling bench's first fit took one exponential per code step and read 0.010 to 0.11 us at hp and 0.04 to 0.14 us at bp and lp at fast_hot, well below the 1.21 to 1.72 us that the common-mode loop bench gives for bp at code 16 (settling decks of the model bench at fast_hot, schematic with extracted integrators). Cause: a node settles in two parts. Its amplifier or the units' direct sense takes back a kick of about 1 mV a code within a microsecond, and a drift of a few tenths of a millivolt follows over the rest of the 8 us hold, which one exponential fitted to the whole hold leaves out. Fix: each step is fitted with a fast part below 0.7 us and a slow part from 0.7 to 20 us, and a time constant that runs to the end of its range is left out of the plant's table. The slow part is still not a clean exponential, and at codes 16 to 20 it outlasts the hold.
+
+Model one code low at fast_hot
+   The model's search ended at code 23 at fast_hot, where the lock bench's transistor search ends at 24 (the 99-minute fresh-clone run). Cause: the model took f_o from the small-signal AC at every code, while during the search bp carries the square wave's fundamental, about 4/pi of the drive times the peak gain, and every unit's G falls by its describing gain at that swing. The step is 187 mV at fast_hot against 107 mV at slow_cold, because it follows the replica's overdrive, so the loss is largest there. Fix: the plant's f_o during the search is the small-signal f_o times the unit's describing gain at bp's fundamental, and the small-signal f_o still judges the code reached. The unit's DC transfer is swept to 0.5 V so that it covers that swing, and a code whose swing runs beyond it is left unsolved. The describing gain at the lock code is 0.9799, 0.9909 and 0.9962 at fast_hot, tt and slow_cold, and the model bench (``signoff sim`` at each corner without samples, schematic with extracted integrators) then ends at codes 24, 34 and 45, as the lock bench's searches of the README's run do at fast_hot and tt. At fast_hot this puts the model's lock 2.76% above 1 MHz (small-signal f_o at code 24), the same figure as its stress search with Q forced to 2.4 and 3.6 and a 3-sigma offset, and half the step moves the lock to code 23 while one and a half steps move it to 25. The swing therefore costs about a code at the fast corners, a share that the plan's f_o budget leaves out; a step that does not grow with the overdrive at the fast corners would remove it.
 
 Drift with a frozen code
 ------------------------
@@ -344,7 +549,15 @@ Parallel R_z segments drawn as one
 CI time
 -------
 
-The ``.ci/run`` of a fresh clone that made the README's figures took 70 minutes on 8 cores, with other simulations of the same session sharing the machine for its first 25 minutes. The bench folders give these wall times: lock 54 minutes at tt and 35 at slow_cold and fast_hot, trim and power 40 each, hd3 7 to 8, ac 4 to 6 a sample, margins 2 to 6, bias_start 4, noise 2 to 3, vsbuf_loop and cmfb_loop 1 to 2, integrator_phase under one. A full-search transient alone takes about 28 minutes of one core and a test-mode transient about 13, and a larger maximum time step did not shorten them (9.5 minutes for 38 us at tt with 10 ns and with 25 ns), so the aim of 30 minutes is not met.
+The first ``.ci/run`` of a fresh clone with the drawn integrator took 70 minutes on 8 cores, with other simulations of the same session sharing the machine for its first 25 minutes. The bench folders give these wall times: lock 54 minutes at tt and 35 at slow_cold and fast_hot, trim and power 40 each, hd3 7 to 8, ac 4 to 6 a sample, margins 2 to 6, bias_start 4, noise 2 to 3, vsbuf_loop and cmfb_loop 1 to 2, integrator_phase under one. A full-search transient alone takes about 28 minutes of one core and a test-mode transient about 13, and a larger maximum time step did not shorten them (9.5 minutes for 38 us at tt with 10 ns and with 25 ns), so the aim of 30 minutes is not met.
 
-In the first fresh-clone run of the release that added the model, the model bench took about 4 minutes a run alone and 7 to 8 minutes a run beside the other benches, most of it in the node common-mode sweep, and its twenty samples at tt made the run's longest bench group together with lock and trim. That run was stopped after 63 minutes, because the pending list still held fo_trim_model, which its samples met; the flow took 2 minutes and the logic and reset benches under one. The next fresh-clone run, which made the README's figures, took 93 minutes on 8 cores with three faults, within the 120 minutes allowed to CI and still far from the aim of 30. The run that made the present README's figures took 99 minutes. Its model bench ran two more decks a run for the common mode's settling, three decks at a time, because a first run of the seven crossings' trim benches together, with three whole-circuit transients of about 0.7 GB each, ran this 24 GB machine out of memory.
+In the first fresh-clone run of the release that added the model, the model bench took about 4 minutes a run alone and 7 to 8 minutes a run beside the other benches, most of it in the node common-mode sweep, and its twenty samples at tt made the run's longest bench group together with lock and trim. That run was stopped after 63 minutes, because the pending list still held fo_trim_model, which its samples met; the flow took 2 minutes and the logic and reset benches under one. The next fresh-clone run took 93 minutes on 8 cores with three faults, within the 120 minutes allowed to CI and still far from the aim of 30. The one after it took 99 minutes. Its model bench ran two more decks a run for the common mode's settling, three decks at a time, because a first run of the seven crossings' trim benches together, with three whole-circuit transients of about 0.7 GB each, ran this 24 GB machine out of memory.
 
+The fresh-clone run that made the present README's figures, the first with every long deck on KLU and the common-mode amplifiers' code-following load, took 79 minutes on 8 cores: 73 for the filter's rows, 5 for its three faults and under one for the integrator's configuration. One niced simulation of another attempt and a few short scratch decks shared the machine for its first 35 minutes. From the bench folders, the model took 9 to 17 minutes a sample and 4 to 7 a corner, 260 minutes of bench time over its 23 runs, each running up to three decks at once. The trim bench took 31 to 32 minutes a corner, the lock bench 47 at tt beside the rest and 15 at slow_cold and fast_hot nearly alone, power 18, the ac bench 1 to 5 a sample, hd3 4, margins 2 to 3 and the flow 2, and every other bench a minute or less. The rows run in their order, so the lock bench at slow_cold and fast_hot, which a project row needs, started 57 minutes into the run and held the machine with little else for its last quarter of an hour. The twenty model samples are now the largest share of the work, and the aim of 30 minutes is not met. A second fresh-clone run, with only documents changed and nothing else on the machine, printed every figure of the first to the last digit in 65 minutes: 59 for the filter's rows and 5 for its faults. There the lock bench took 36 minutes at tt and 14 to 15 at slow_cold and fast_hot, trim 22 to 24 a corner, power 16 and the model 6 to 12 a sample. The README's table and the datasheet's plots come from these two runs, whose figures are the same.
+
+
+Solver of the long decks
+   The whole-circuit transients and the model's tuning-path sweep ran on ngspice's default sparse solver. The full-search transient of the tt lock bench, rerun from the 99-minute run's folder with ``.options klu``, took 17.9 minutes of one core against about 28, with the same done time, final code and common-mode figures to every printed digit, and the model's tuning-path sweep took 5.9 against 8.2 minutes with its output within 1e-10 V (both beside other simulations of the session). The settling deck of the model agreed within 1e-10 V, while the 200 mVpp sine transient moved by 6.5 uV, a few percent of its third harmonic, so the sine decks stay on the default solver. Fix: the whole-circuit transients, the tuning-path sweep and the settling decks use KLU. The model bench on KLU then printed the same model code, fo_trim_err_pct, fo_agree_pct and forced_q_offset_worst_pct to every printed digit as the README's run at tt and in its samples 1 to 18 (``signoff sim`` of the model bench at tt, samples 19 and 20 stopped unfinished). The tuning-path sweep still starts dynamic gmin stepping at every one of its 64 codes, and neither a larger DC iteration limit (400) nor steps of 0.1 and 0.25 code avoided it.
+
+Gmin stepping in the tuning-path sweep
+   The tuning-path sweep is the longest deck of every model run, about 11 minutes in a fresh-clone sign-off run with the other benches beside it. Its log shows a failed Newton solve and dynamic gmin stepping at each of the 64 codes. A scratch copy of the tt sample 1 deck from that run showed the same fallback at codes 30.0 and 30.1, where no bit changes, so the failure does not come from the size of the code step. Newton did not converge from the previous point even with 1000 iterations. Without the filter's units the tuning path alone fell back at 10 of 21 codes, 2 of 21 with cmgen's start-up devices removed, and 1 of 21 without vsbuf. Skipping the first full Newton attempt (``noopiter`` with an iteration limit of 8) gave the same output within 1e-11 V in about 20% less time, a larger gmin factor or fewer gmin steps did not help, and disabling gmin and source stepping fell back to a transient operating point that found a singular matrix at the pcas node of integrator 1. None of these changes was adopted. Further scratch decks with the bits on fixed sources and only a dummy source swept, so that nothing in the circuit changed from point to point, still fell back at three of five points, and the solutions agreed within 10 nV, so Newton fails to re-converge from an exact solution. With vs held by a source and cmgen working, the same deck converged at every point without gmin stepping, while with vcm held by a source and vsbuf working it still fell back at three of five. The failure therefore needs vsbuf's loop with the fourteen units as its load, and it also needs the DAC: with vdac on a source it converged at every point after the first, while ideal bias currents in place of the bias block changed nothing. A 10 nS shunt on every node (``rshunt`` of 100 Mohm) made the deck with ideal bias currents converge at every point, which points at high-impedance nodes, but on the whole tuning-path deck the shunt still fell back at every code and moved vs by 0.12 V, so it is no fix. The DAC's switch tree has many such nodes. Each hangs from a tap through conducting switches that carry no DC current, so those devices sit at V_DS = 0, where the transistor model changes its source and drain. A 100 Mohm resistor from each of the tree's 62 inner nodes to ground, which gives those switches a current, did not remove the fallback in either deck. A larger pivot tolerance, a larger gmin and more iterations did not change it either. The cause is still open, and it is the first lead for shortening the model bench.

@@ -34,7 +34,7 @@ First review
      - At slow_cold the square-wave step falls to about 70 mV and the undecoupled vsq nodes delay sq by 4 to 6 ns, so the f_o error reached 4.1 to 4.4% at low Q.
      - serious
      - 1 pF or more of MIM on vsq_hi and vsq_lo, a step of at least 100 mV at slow_cold, comparator offset within 2.6 mV at 3 sigma and 3 ns of skew including the sq path.
-     - the fo_trim row at every corner. trim bench: ``vsq_step_mv`` and ``sq_delay_ns``. model bench: ``forced_q_offset_worst_pct``, the model's full search with Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, which still misses 4% at slow_cold (pending ``model``).
+     - the fo_trim row at every corner. trim bench: ``vsq_step_mv`` and ``sq_delay_ns``. model bench: ``forced_q_offset_worst_pct``, the model's full search with Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, which ends 0.68, 1.23 and 2.76% from 1 MHz at tt, slow_cold and fast_hot in the run that made the README's figures, with a vote sum of zero clearing the bit.
    * - 5
      - The output load and comparator input sit on the bp node and move Q by +2.5%, and the hp-node limit of 85 fF could not be met, so the Q shares summed past 20%.
      - serious
@@ -92,7 +92,7 @@ Second review
      - With the code frozen after a search at -40 C, warming to 105 C leaves f_o about 8% low, and no bench trims at one temperature and measures at another.
      - serious
      - A repeat search by an rst_n pulse, with the largest temperature and supply change allowed before it, derived from a bench that trims at one extreme and measures at the other.
-     - open (pending ``retrim``). drift bench (``make drift``, outside CI): with the code frozen after the search, f_o is up to 14.6, 8.9 and 7.0% from 1 MHz over -40 to 105 C and 1.7 to 1.9 V at slow_cold, tt and fast_hot. The datasheet states the repeat search by rst_n.
+     - open (pending ``retrim``). drift bench (``make drift``, outside CI, run on an earlier state of the design with a resistive amplifier load): with the code frozen after the search, f_o is up to 14.6, 8.9 and 7.0% from 1 MHz over -40 to 105 C and 1.7 to 1.9 V at slow_cold, tt and fast_hot. The datasheet states the repeat search by rst_n.
    * - 14
      - The filter's own offset at bp adds to the comparator's and widens the dead zone to 0.9 to 1.6%, against 0.43% budgeted.
      - serious
@@ -122,12 +122,12 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - Five input fingers a side leave integrator 2 about 5 mV of offset at 3 sigma, which with the comparator's 2.6 mV widens the dead zone past the f_o budget at Q of 2.4.
      - serious
      - Integrator 2's offset and the comparator's are printed over the mismatch samples and the model draws both. The input devices of both integrators grow in area if the model's stress search misses 4%.
-     - ac bench: ``bp_offset_mv`` over the ten samples at tt; model bench: both offsets in each of its twenty samples, and ``forced_q_offset_worst_pct``, which misses 4% at slow_cold (pending ``bp_offset`` and ``model``). Scratch operating points over the same ten samples found that doubling the input devices' area leaves the offset unchanged and that the PMOS mirrors carry it, so the input devices were not grown (design notes, bp offset).
+     - ac bench: ``bp_offset_mv`` over the ten samples at tt; model bench: both offsets in each of its twenty samples, and ``forced_q_offset_worst_pct``, within 4% at every corner since a vote sum of zero clears the bit, while the offset itself still misses the plan's figure (pending ``bp_offset``). Scratch operating points over the same ten samples found that doubling the input devices' area leaves the offset unchanged and that the PMOS mirrors carry it, so the input devices were not grown (design notes, bp offset).
    * - 17
      - fast_hot read Q of 3.34, and the mismatch share of 8% takes a fast_hot part to 3.61, while q_mismatch runs only at tt.
      - serious
      - About 20% more R_z lead, so that the corners straddle 3.0, and mismatch samples at slow_cold and fast_hot as well.
-     - q row at every corner. Ten samples at slow_cold and fast_hot are a make target (``make mismatch``, outside CI): Q from 2.77 to 3.09 at slow_cold and from 3.09 to 3.78 at fast_hot, one sample above 3.6, so the case still holds at fast_hot (pending ``q_mismatch_corners``). More R_z lead shifts every corner alike, and a met1 R_z fails at ss, 105 C and 1.7 V (design notes, attempts 2 and 3).
+     - q row at every corner. Ten samples at slow_cold and fast_hot are a make target (``make mismatch``, outside CI): Q from 2.80 to 3.07 at slow_cold and from 3.17 to 3.66 at fast_hot, one sample above 3.6, so the case still holds at fast_hot (pending ``q_mismatch_corners``). More R_z lead shifts every corner alike, and a met1 R_z fails at ss, 105 C and 1.7 V (design notes, attempts 2 and 3).
    * - 18
      - A frozen code does not hold f_o over the specified range: a slow part trimmed at -40 C read 0.823 MHz at 105 C.
      - serious
@@ -192,7 +192,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - At ss, 105 C and 1.7 V the PMOS output copy and cascode need 0.82 to 1.07 V against 0.82 V available at the lock code.
      - serious
      - The PMOS stack is designed at that crossing, at the lock code and code 63.
-     - trim bench at ss, 105 C and 1.7 V with high passives (crossings run, recorded in the design notes: code 59, 2.31%). It is not kept as a row of the sign-off configuration, to hold CI time.
+     - trim bench at ss, 105 C and 1.7 V with high passives (crossings run, recorded in the design notes: code 59, 2.35%). It is not kept as a row of the sign-off configuration, to hold CI time.
    * - 31
      - 2.6 kohm segments reach only 1.41 times the mid-code G at ss, 105 C and 1.7 V.
      - minor
@@ -207,7 +207,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - 33 uS on 30.7 pF is a 0.93 us time constant, and the slowest case is a low visited code at ff and -40 C.
      - minor
      - A loop time constant of 1 us or less at each corner's lowest visited code.
-     - cmfb_loop at code 0 at every corner, and at ff, -40 C and 1.9 V in the crossings run.
+     - cmfb_loop: each loop's time constant at codes 8, 16 and 63 at every corner. In the run that made the README's figures, bp reads 0.56 to 0.64 us and lp 0.38 to 0.41 us at code 16, the lowest code that the full search visits at the three corners, and bp reads 1.22 to 1.41 us at code 8, which only test mode reaches. The crossings run read bp from 0.41 to 0.94 us at code 16 (design notes, common-mode amplifier time constant).
    * - 34
      - With the sense cut back, hp's sixteen branches leave 15 to 20 mV at the worst of ten samples, though hp's error cancels in omega_o and Q.
      - minor

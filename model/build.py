@@ -175,9 +175,31 @@ class Blocks:
             sensitivities[node] = values
         return Settling(kick_v_per_code=kicks, tau_s=taus, sensitivity=sensitivities)
 
+    def square_v(self, code=MID_CODE, step_scale=1.0):
+        """The square wave's peak-to-peak drive as the filter takes it, after the gK units' compression."""
+        return 2 * self.unit["step"][code] * self.compression(code) * step_scale
+
+    def search_compression(self, table, square_v):
+        """G under the search's own swing over small-signal G at every code.
+
+        At f_o every node carries about bp's fundamental, 4/pi of the drive times the peak gain, so
+        every unit's G and with it f_o falls by the unit's describing gain at that amplitude.
+        """
+        factors = np.full(64, np.nan)
+        for code in range(64):
+            voltage, current = self.nearest_transfer(code)
+            amplitude = 4 / np.pi * square_v / 2 * abs(table["gain"][code])
+            # beyond the unit's sweep the code stays unsolved, and only a visit to it fails
+            if np.isfinite(amplitude) and amplitude <= min(-voltage.min(), voltage.max()):
+                factors[code] = biquad.describing_gain(voltage, current, amplitude)
+        return factors
+
     def plant(self, table, code=MID_CODE, q=None, offset_v=None, step_scale=1.0, settling=None):
-        square = 2 * self.unit["step"][code] * self.compression(code) * step_scale
-        return Plant(fo_hz=table["fo_hz"], q=table["q"] if q is None else q, gain=table["gain"],
+        """The filter during the search: f_o falls with the units' compression at the square wave's swing,
+        while the table keeps the small-signal f_o that the filter has once the code is held."""
+        square = self.square_v(code, step_scale)
+        fo_hz = table["fo_hz"] * self.search_compression(table, square)
+        return Plant(fo_hz=fo_hz, q=table["q"] if q is None else q, gain=table["gain"],
                      square_v=square, offset_v=self.offset_v() if offset_v is None else offset_v,
                      drive_delay_s=self.comparator["drive_delay_s"], settling=settling)
 

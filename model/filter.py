@@ -80,10 +80,22 @@ def odd_fit(voltage, current, span):
 def compression(voltage, current, level):
     """Current at the level over the small-signal current there: below 1 as the pair saturates."""
     a1, _ = odd_fit(voltage, current, 0.05)
-    if not voltage.min() <= -level and level <= voltage.max():
+    if not (voltage.min() <= -level and level <= voltage.max()):
         raise ValueError(f"the transfer does not reach {level} V")
     swing = np.interp(level, voltage, current) - np.interp(-level, voltage, current)
     return swing / (2 * a1 * level)
+
+
+def describing_gain(voltage, current, amplitude):
+    """The fundamental of the current for a sine of the amplitude over the small-signal current."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    a1, _ = odd_fit(voltage, current, 0.05)
+    if not (voltage.min() <= -amplitude and amplitude <= voltage.max()):
+        raise ValueError(f"the transfer does not reach {amplitude} V")
+    phase = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    wave = np.interp(amplitude * np.sin(phase), voltage, current)
+    return 2 * np.mean(wave * np.sin(phase)) / (a1 * amplitude)
 
 
 def hd3(fundamental, third, cubic_ratio, amplitude):

@@ -76,6 +76,11 @@ class Plant:
         known = np.isfinite(self.fo_hz) & np.isfinite(self.q) & np.isfinite(self.gain)
         if not (np.all(self.fo_hz[known] > 0) and np.all(self.q[known] > 0) and np.all(self.gain[known] != 0)):
             raise ValueError("fo and Q must be positive and the gain non-zero at every code")
+        self.solved = known
+        self.settled = np.ones(64, dtype=bool)
+        if self.settling:
+            for sensitivity in self.settling.sensitivity.values():
+                self.settled &= np.isfinite(sensitivity)
         if not 0 <= self.sample_delay_s < CLK_PERIOD_S or not 0 <= self.drive_delay_s < CLK_PERIOD_S:
             raise ValueError("the sample and drive delays must lie within one clk period")
         self.reset()
@@ -94,9 +99,9 @@ class Plant:
 
     def clock(self, code, sq, tune, cmp_clk_rose):
         """Advance one clk period with the tuner's outputs as they stand after its rising edge."""
-        if not np.isfinite(self.fo_hz[code] * self.q[code] * self.gain[code]):
+        if not self.solved[code]:
             raise ValueError(f"the search visits code {code}, which the model could not solve")
-        if self.settling and not all(np.isfinite(s[code]) for s in self.settling.sensitivity.values()):
+        if not self.settled[code]:
             raise ValueError(f"the search visits code {code}, where the model has no common-mode sensitivity")
         target = 2 * np.pi * self.fo_hz[code]
         if self.settling and self.code is not None and code != self.code:

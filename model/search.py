@@ -45,8 +45,8 @@ def search(plant, test_en=False, code_in=0, max_cycles=1000):
                 n_total = total + (1 if plant.cmp == sq else -1)
             if count == DECIDE_CYCLES - 1:
                 n_count = 0
-                # a positive sum means f_o is above the lock point
-                resolved = code & ~trial if total > 0 else code
+                # a sum of zero counts as above, as in the logic
+                resolved = code & ~trial if total >= 0 else code
                 steps.append((code, total))
                 if trial & 1:
                     n_code, n_phase = resolved, "finished"

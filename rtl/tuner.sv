@@ -29,8 +29,10 @@ module tuner (
   logic signed [4:0] sum;
   logic [5:0] resolved;
 
-  // a positive sum means f_o is above the lock point
-  assign resolved = (sum > 0) ? (code & ~trial) : code;
+  // a sum of zero counts as above, because an offset at bp splits the votes of rising and falling
+  // edges near the lock point, and clearing the bit there pulls the lock down against the square
+  // wave's harmonic bias instead of adding to it
+  assign resolved = (sum >= 0) ? (code & ~trial) : code;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

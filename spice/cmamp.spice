@@ -1,4 +1,4 @@
-.subckt cmamp inp inn vcm sense senseref ib vdd vss
+.subckt cmamp inp inn vcm sense senseref ib vs vdd vss
 
 * bias
 * ib takes four 0.6 uA copies of I_B
@@ -55,9 +55,24 @@ xmy12 y11 senseref y12 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=
 xmy13 y12 senseref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * gain
-* 520 kohm sets a gain near 11. The loop's crossover grows about as the square of the branch
-* current, to 3.3 MHz at code 63 with 1.35 Mohm, which left 25 degrees at slow_cold; here the
-* margin is 49 degrees or more at code 63, and the time constant at code 16 is 1.2 to 1.7 us.
-* With no current at balance the resistor adds no offset.
-xr sense senseref vss sky130_fd_pr__res_high_po_0p35 l=520
+* The load is a conductance between sense and senseref that follows the units' branch current,
+* so the gain falls about as 1/I while the loop's transconductance rises about as I^2. A fixed
+* load cannot give both the speed at code 16 and the margin at code 63.
+
+* branch current replica
+* two unit fingers in series on vcm and vs, about half a finger's current at every code
+xmr1 rmir vcm rmid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmr2 rmid vcm vs vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 to 1 into gc, 0.2 V of room and vdsat 0.12 at slow_cold code 63
+xmd1 rmir rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2 rmir rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo gc rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* load diodes
+* Two diodes on one gate load sense against senseref with half the source transconductance of
+* one, 0.5 uS at code 16 and 2.2 uS at code 63 at slow_cold. gm/ID 30 to 35 keeps that set by
+* current and temperature. Each side carries the same current, so only their mismatch adds
+* offset, about 0.08 mV at the node per mV at code 63.
+xmgs gc gc sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgr gc gc senseref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

@@ -17,8 +17,8 @@ xint1 hpp hpn bpp bpn bp_sense bp_senseref vs vcm vdd vss integrator
 xint2 bpp bpn lpp lpn lp_sense lp_senseref vs vcm vdd vss integrator
 
 * common-mode amplifiers
-xcmbp bpp bpn vcm bp_sense bp_senseref ib_bp vdd vss cmamp
-xcmlp lpp lpn vcm lp_sense lp_senseref ib_lp vdd vss cmamp
+xcmbp bpp bpn vcm bp_sense bp_senseref ib_bp vs vdd vss cmamp
+xcmlp lpp lpn vcm lp_sense lp_senseref ib_lp vs vdd vss cmamp
 
 xloads hpp hpn bpp bpn lpp lpn bp_sense lp_sense vs vss filter_loads
 .ends

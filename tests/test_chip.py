@@ -52,3 +52,10 @@ def test_a_transient_operating_point_voids_the_run(tmp_path, monkeypatch):
     Result.stdout = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nx = 1\n"
     figures, _ = spice.run(Corner(), "deck", "title\n.end\n")
     assert figures == {"x": 1.0}
+
+
+def test_a_search_without_the_compiled_tuner_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(chip, "TUNER", tmp_path / "tuner.vvp")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("ngspice was started"))
+    with pytest.raises(spice.SimulationError, match="make rtl"):
+        chip.run_search(None, "lock_tran")

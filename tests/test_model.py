@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from model import filter as biquad  # noqa: E402
+from model.build import Blocks  # noqa: E402
 from model.plant import CLK_PERIOD_S, Plant, Settling  # noqa: E402
 from model.search import search  # noqa: E402
 
@@ -92,9 +93,10 @@ def trimmed_error_pct(plant):
     return abs(plant.fo_hz[found.code] / 1e6 - 1) * 100
 
 
-def steps_plant(sign=1.0):
-    codes = np.arange(64)
-    return Plant(fo_hz=0.3e6 * (1.58 / 0.3) ** (codes / 63), q=3.0, gain=sign, square_v=0.28)
+def steps_plant(sign=1.0, unsolved=()):
+    fo_hz = 0.3e6 * (1.58 / 0.3) ** (np.arange(64) / 63)
+    fo_hz[list(unsolved)] = np.nan
+    return Plant(fo_hz=fo_hz, q=3.0, gain=sign, square_v=0.28)
 
 
 def test_search_locks_within_a_code():
@@ -115,6 +117,37 @@ def test_compression_known_answer():
     a1, a3 = biquad.odd_fit(voltage, current, 0.15)
     assert a1 == pytest.approx(30e-6, rel=2e-3)
     assert a3 / a1 == pytest.approx(-1 / (3 * 0.2 ** 2), rel=0.05)
+    with pytest.raises(ValueError):
+        biquad.compression(voltage, current, 0.35)
+
+
+def test_describing_gain_of_a_cubic():
+    voltage = np.linspace(-0.3, 0.3, 601)
+    a1, ratio = 30e-6, -5.0
+    current = a1 * voltage + a1 * ratio * voltage ** 3
+    # the fundamental of a1 A sin + a3 A^3 sin^3 is (a1 + 3/4 a3 A^2) A
+    assert biquad.describing_gain(voltage, current, 0.1) == pytest.approx(1 + 0.75 * ratio * 0.01, rel=1e-3)
+    assert biquad.describing_gain(voltage, -current, 0.1) == pytest.approx(0.9625, rel=1e-3)
+    with pytest.raises(ValueError):
+        biquad.describing_gain(voltage, current, 0.35)
+
+
+def test_search_plant_takes_compressed_fo():
+    voltage = np.linspace(-0.3, 0.3, 601)
+    ratio = -5.0
+    unit = {"yf": np.full(64, 30e-6 + 0j), "yo": np.zeros(64, complex), "yin": np.zeros(64, complex),
+            "step": np.full(64, 0.1), "transfer": {32: (voltage, 30e-6 * (voltage + ratio * voltage ** 3))}}
+    part = Blocks(unit=unit, integrator={"frequency": [1e6]}, comparator={"drive_delay_s": 0.0},
+                  load_f=0.0, temp_c=27.0)
+    table = {"fo_hz": np.full(64, 1e6), "q": np.full(64, 3.0), "gain": np.full(64, 1.0)}
+    plant = part.plant(table, offset_v=0.0)
+    # gK compresses the 0.1 V step to 0.095 V, and bp's fundamental is 4/pi of that
+    amplitude = 4 / np.pi * 0.1 * (1 + ratio * 0.1 ** 2)
+    assert plant.fo_hz[40] == pytest.approx(1e6 * (1 + 0.75 * ratio * amplitude ** 2), rel=1e-3)
+    assert table["fo_hz"][40] == 1e6
+    # a peak gain whose swing runs beyond the unit's sweep leaves that code unsolved
+    table["gain"][50] = 10.0
+    assert np.isnan(part.plant(table, offset_v=0.0).fo_hz[50])
 
 
 def test_path_table_garbled(tmp_path):
@@ -167,8 +200,7 @@ def test_comparator_without_a_flip_fails():
 
 
 def test_search_refuses_an_unsolved_code():
-    plant = steps_plant()
-    plant.fo_hz[48] = np.nan
+    plant = steps_plant(unsolved=[48])
     with pytest.raises(ValueError):
         search(plant)
 
@@ -177,6 +209,13 @@ def settling_plant(kick=2e-3, tau=1e-6, sensitivity=10.0):
     """f_o of 1 MHz at every code, one node whose error moves omega by sensitivity per volt."""
     settling = Settling(kick_v_per_code={"bp": kick}, tau_s={"bp": tau}, sensitivity={"bp": sensitivity})
     return Plant(fo_hz=np.full(64, 1e6), q=3.0, gain=1.0, square_v=0.28, settling=settling)
+
+
+def test_search_refuses_a_code_without_a_sensitivity():
+    sensitivity = np.full(64, 10.0)
+    sensitivity[32] = np.nan
+    with pytest.raises(ValueError):
+        search(settling_plant(sensitivity=sensitivity))
 
 
 @pytest.mark.parametrize("kick, sensitivity", [(2e-3, 10.0), (-2e-3, 10.0), (2e-3, -10.0)])

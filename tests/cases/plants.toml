@@ -35,7 +35,7 @@ fo_mhz = [0.296, 0.961, 1.577]
 vsq_mv = 139
 offset_mv = -5
 
-# step 2 at code 48 sits inside the dead zone here, so its sum is zero and the bit is kept
+# step 2 at code 48 sits inside the dead zone here, so its sum is zero and the bit is cleared
 [[plant]]
 name = "slow_cold_offset_high"
 fo_mhz = [0.217, 0.758, 1.331]

@@ -20,38 +20,38 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`, 99 minutes on 8 cores), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists.
+Every figure below comes from `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`, 65 minutes on 8 cores), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 0.27% (code 34, done at 75.9 us) | 0.27% (code 45) | 2.14% (code 24) | lock | met |
-| largest bp and lp common-mode error over the vote windows of the full search | | 1.4 mV | 2.4 mV | 2.5 mV | lock | |
-| fo_trim, f_o error after test mode | at most 4% | 0.27% (code 34) | 0.27% (code 45) | 0.43% (code 23) | trim | met |
+| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 0.34% (code 34, done at 75.9 us) | 1.57% (code 44) | 2.34% (code 24) | lock | met |
+| largest bp and lp common-mode error over the vote windows of the full search | | 1.9 mV | 2.9 mV | 2.6 mV | lock | |
+| fo_trim, f_o error after test mode | at most 4% | 0.34% (code 34) | 1.57% (code 44) | 0.21% (code 23) | trim | met |
 | q at the trimmed code | 2.4 to 3.6 | 3.07 | 2.90 | 3.32 | trim | met |
-| peak_gain (project row) | 0.891 to 1.122 | 1.025 | 0.963 | 1.108 | trim | met |
+| peak_gain (project row) | 0.891 to 1.122 | 1.024 | 0.964 | 1.106 | trim | met |
 | trim_directions (project row) | 0 | 0 | 0 | 0 | trim | met |
-| q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.93 to 3.31 | | | ac | met |
-| hd3, 200 mVpp at f_o | at most -36 dBc | -69.6 dBc | -59.3 dBc | -66.6 dBc | hd3 | met, stretch met |
-| noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 165.9 | 154.3 | 180.2 | noise | met |
-| power at 1.8 V, larger of the search average and normal operation | at most 1.2 mW | 0.825 mW (search), 0.736 mW (normal), 1.098 mW during step 2 at code 48 | | | power | met |
-| vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 77.6 | 79.8 | 74.5 | vsbuf_loop | met |
-| common-mode loops' phase margin, worst of hp, bp and lp at codes 8, 16 and 63 | at least 45 deg | 57.2 | 49.3 | 60.1 | cmfb_loop | met |
+| q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.97 to 3.28 | | | ac | met |
+| hd3, 200 mVpp at f_o | at most -36 dBc | -69.5 dBc | -56.4 dBc | -66.7 dBc | hd3 | met, stretch met |
+| noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 165.9 | 154.2 | 180.1 | noise | met |
+| power at 1.8 V, larger of the search average and normal operation | at most 1.2 mW | 0.827 mW (search), 0.738 mW (normal), 1.100 mW during step 2 at code 48 | | | power | met |
+| vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 77.8 | 80.2 | 74.6 | vsbuf_loop | met |
+| common-mode loops' phase margin, worst of hp, bp and lp at codes 8, 16 and 63 | at least 45 deg | 67.5 | 57.9 | 70.4 | cmfb_loop | met |
 | bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | bias_start | met |
 | replica_density at code 32 (project row) | 0.95 to 1.05 | 1.017 | 0.989 | 1.034 | margins | met |
-| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 51.8 | -44.5 | margins | stretch missed |
+| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 52.1 | -44.5 | margins | stretch missed |
 | integrator excess phase (project stretch row) | within 0.35 deg | +0.09 | +0.37 | -0.16 | integrator_phase | stretch missed |
-| untrimmed f_o at code 32 | | 0.961 MHz | 0.758 MHz | 1.220 MHz | trim | |
-| f_o at codes 0 and 63 | | 0.296, 1.577 MHz | 0.217, 1.331 MHz | 0.394, 1.857 MHz | trim | |
-| model_agreement, model f_o against the filter's AC at codes 0, 32, 63 and the model's code | at most 2% | 1.12% | 1.58% | 0.95% | model | met |
-| fo_trim_model, f_o error after the model's full search, with the common mode's settling in its plant | at most 4% | 0.61% (code 34); 0.07 to 1.46% over 20 samples | 0.61% (code 45) | 0.02% (code 23) | model | met |
-| model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 2.70% | 4.32% | 2.54% | model | missed at slow_cold |
+| untrimmed f_o at code 32 | | 0.961 MHz | 0.759 MHz | 1.220 MHz | trim | |
+| f_o at codes 0 and 63 | | 0.308, 1.578 MHz | 0.228, 1.331 MHz | 0.409, 1.858 MHz | trim | |
+| model_agreement, model f_o against the filter's AC at codes 0, 32, 63 and the model's code | at most 2% | 1.17% | 1.62% | 1.01% | model | met |
+| fo_trim_model, f_o error after the model's full search, with the common mode's settling in its plant | at most 4% | 0.68% (code 34); 0.10 to 2.30% over 20 samples | 0.63% (code 45) | 2.76% (code 24) | model | met |
+| model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 0.68% | 1.23% | 2.76% | model | within 4% |
 | logic_bench, failed checks of the tuner's cocotb bench | 0 | 0 of 536 | | | logic | met |
 | done_time, reset release to done around the model | at most 100 us | 75.875 us | | | logic | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | reset | met |
 | flow_violations, routing DRC and antenna | 0 | 0 | | | flow | met |
-| setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | slow 195.97 and 0.77 ns, fast 198.48 and 0.18 ns | | | flow | met |
+| setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | slow 196.23 and 0.82 ns, fast 198.64 and 0.19 ns | | | flow | met |
 
-The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. All three planted faults are caught, and both runs end SIGNOFF PASS. The items that no row gates (stretch misses and the project's own open items) stand in signoff/pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.77 to 3.09 over ten samples at slow_cold and from 3.09 to 3.78 at fast_hot, where one sample exceeds 3.6 and the peak gain reaches 1.21, so that item is open too. The trim bench at the seven crossings of the supply, temperature and process ranges (`signoff sim benches/crossings.toml trim`, outside CI) met the fo_trim, q, peak_gain and trim_directions rows at every one, with the largest f_o error 3.38% at ff, 105 C and 1.7 V and the largest peak gain 1.121 at ff, -40 C and 1.9 V.
+The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. All four planted faults are caught, three in the filter's configuration and one in the integrator's, and both runs end SIGNOFF PASS. The items that no row gates (stretch misses and the project's own open items) stand in signoff/pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.80 to 3.07 over ten samples at slow_cold and from 3.17 to 3.66 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.180, so that item is open too. The trim bench at the seven crossings of the supply, temperature and process ranges (`make crossings`, outside CI, the same design) met the fo_trim, q, peak_gain and trim_directions rows at every one, with the largest f_o error 3.57% at ff, 105 C and 1.7 V and the largest peak gain 1.117 at ff, -40 C and 1.9 V.
 
 ## Ports
 
