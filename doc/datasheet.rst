@@ -270,7 +270,7 @@ rst_n is timed as a synchronous input, so its release must come from logic clock
 Drift and repeat search
 -----------------------
 
-The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift``, schematic with the integrator extracted, run on an earlier state of the design whose common-mode amplifiers had a fixed resistive load and not repeated since), f_o moves 7.5 to 16.0% over -40 to 105 C and 5.4 to 6.3% over 1.7 to 1.9 V, which is about 0.08 to 0.11% a degree and 2.3 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, which with the largest trim error of 1.57% (trim bench at slow_cold, README's run) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
+The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift`` on the present design, schematic with the integrator extracted), f_o moves 7.6 to 16.0% over -40 to 105 C and 5.3 to 6.3% over 1.7 to 1.9 V, which is about 0.05 to 0.11% a degree and 2.7 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, which with the largest trim error of 1.57% (trim bench at slow_cold, README's run) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
 
 Layout
 ------

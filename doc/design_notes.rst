@@ -480,7 +480,7 @@ Model one code low at fast_hot
 Drift with a frozen code
 ------------------------
 
-``make drift`` runs the drift bench through benches/drift.toml at slow_cold, tt and fast_hot. At each corner the AC search on all six bits sets the code, which is then held while the corner's process and passives are simulated at -40, 27 and 105 C and at 1.7, 1.8 and 1.9 V. These are the figures of its first run (schematic, integrator extracted).
+``make drift`` runs the drift bench through benches/drift.toml at slow_cold, tt and fast_hot. At each corner the AC search on all six bits sets the code, which is then held while the corner's process and passives are simulated at -40, 27 and 105 C and at 1.7, 1.8 and 1.9 V. Its first run, on an earlier state of the design whose common-mode amplifiers had a fixed resistive load, gave 7.0% worst error, -3.5 to +7.5% drift, 7.5% over temperature and 5.4% over supply at fast_hot (code 23, 0.996 MHz at trim) and the same figures as below at slow_cold and tt. These are the figures of its run on the present design (schematic, integrator extracted).
 
 .. list-table::
    :header-rows: 1
@@ -508,13 +508,13 @@ Drift with a frozen code
      - 6.1
    * - fast_hot
      - 23
-     - 0.996
-     - 7.0
-     - -3.5 to +7.5
-     - 7.5
-     - 5.4
+     - 0.998
+     - 7.4
+     - -3.5 to +7.6
+     - 7.6
+     - 5.3
 
-f_o falls as the part warms and rises with the supply at every corner. The worst points are slow_cold's code at 105 C and 1.7 V (0.854 MHz) and the tt and fast_hot codes at -40 C and 1.9 V (1.064 and 1.070 MHz). The supply share alone is larger than the 4% less the trim error that the drift may take, and the reference voltage across R_B rises 3.6% from 1.7 to 1.9 V at tt (operating point of the bias cell), so the material of R_B cannot close the gap by itself.
+f_o falls as the part warms and rises with the supply at every corner. The worst points are slow_cold's code at 105 C and 1.7 V (0.854 MHz) and the tt and fast_hot codes at -40 C and 1.9 V (1.065 and 1.074 MHz). The supply share alone is larger than the 4% less the trim error that the drift may take, and the reference voltage across R_B rises 3.6% from 1.7 to 1.9 V at tt (operating point of the bias cell), so the material of R_B cannot close the gap by itself.
 
 Kit resistors over temperature
    From 27 C to -40 and 105 C at tt, ngspice gives -2.8 and +4.7% for res_high_po_0p69 (l = 165), -9.2 and +11.5% for res_generic_nd, -18.2 and +28.6% for res_iso_pw and -5.6 and +7.5% for res_generic_po, while res_xhigh_po_0p69 and res_generic_pd stay flat within 0.01%. The kit gives high_po's body tc1 = +0.514e-3 and its heads no coefficient, and xhigh_po's body tc1 = -2.47e-3 at 2 kohm/sq, the only negative coefficient among the kit's resistors. ngspice drops that coefficient, apparently because the body's resistance is an expression of its own voltage, so a compensated R_B cannot be shown in simulation here.

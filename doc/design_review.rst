@@ -92,7 +92,7 @@ Second review
      - With the code frozen after a search at -40 C, warming to 105 C leaves f_o about 8% low, and no bench trims at one temperature and measures at another.
      - serious
      - A repeat search by an rst_n pulse, with the largest temperature and supply change allowed before it, derived from a bench that trims at one extreme and measures at the other.
-     - open (pending ``retrim``). drift bench (``make drift``, outside CI, run on an earlier state of the design with a resistive amplifier load): with the code frozen after the search, f_o is up to 14.6, 8.9 and 7.0% from 1 MHz over -40 to 105 C and 1.7 to 1.9 V at slow_cold, tt and fast_hot. The datasheet states the repeat search by rst_n.
+     - open (pending ``retrim``). drift bench (``make drift``, outside CI, on the present design): with the code frozen after the search, f_o is up to 14.6, 8.9 and 7.4% from 1 MHz over -40 to 105 C and 1.7 to 1.9 V at slow_cold, tt and fast_hot. The datasheet states the repeat search by rst_n.
    * - 14
      - The filter's own offset at bp adds to the comparator's and widens the dead zone to 0.9 to 1.6%, against 0.43% budgeted.
      - serious
