@@ -560,4 +560,4 @@ Solver of the long decks
    The whole-circuit transients and the model's tuning-path sweep ran on ngspice's default sparse solver. The full-search transient of the tt lock bench, rerun from the 99-minute run's folder with ``.options klu``, took 17.9 minutes of one core against about 28, with the same done time, final code and common-mode figures to every printed digit, and the model's tuning-path sweep took 5.9 against 8.2 minutes with its output within 1e-10 V (both beside other simulations of the session). The settling deck of the model agreed within 1e-10 V, while the 200 mVpp sine transient moved by 6.5 uV, a few percent of its third harmonic, so the sine decks stay on the default solver. Fix: the whole-circuit transients, the tuning-path sweep and the settling decks use KLU. The model bench on KLU then printed the same model code, fo_trim_err_pct, fo_agree_pct and forced_q_offset_worst_pct to every printed digit as the README's run at tt and in its samples 1 to 18 (``signoff sim`` of the model bench at tt, samples 19 and 20 stopped unfinished). The tuning-path sweep still starts dynamic gmin stepping at every one of its 64 codes, and neither a larger DC iteration limit (400) nor steps of 0.1 and 0.25 code avoided it.
 
 Gmin stepping in the tuning-path sweep
-   The tuning-path sweep is the longest deck of every model run, about 11 minutes in a fresh-clone sign-off run with the other benches beside it. Its log shows a failed Newton solve and dynamic gmin stepping at each of the 64 codes. A scratch copy of the tt sample 1 deck from that run showed the same fallback at codes 30.0 and 30.1, where no bit changes, so the failure does not come from the size of the code step. Newton did not converge from the previous point even with 1000 iterations. Without the filter's units the tuning path alone fell back at 10 of 21 codes, 2 of 21 with cmgen's start-up devices removed, and 1 of 21 without vsbuf. Skipping the first full Newton attempt (``noopiter`` with an iteration limit of 8) gave the same output within 1e-11 V in about 20% less time, a larger gmin factor or fewer gmin steps did not help, and disabling gmin and source stepping fell back to a transient operating point that found a singular matrix at the pcas node of integrator 1. None of these changes was adopted. Further scratch decks with the bits on fixed sources and only a dummy source swept, so that nothing in the circuit changed from point to point, still fell back at three of five points, and the solutions agreed within 10 nV, so Newton fails to re-converge from an exact solution. With vs held by a source and cmgen working, the same deck converged at every point without gmin stepping, while with vcm held by a source and vsbuf working it still fell back at three of five. The failure therefore needs vsbuf's loop with the fourteen units as its load, and it also needs the DAC: with vdac on a source it converged at every point after the first, while ideal bias currents in place of the bias block changed nothing. A 10 nS shunt on every node (``rshunt`` of 100 Mohm) made the deck with ideal bias currents converge at every point, which points at high-impedance nodes, but on the whole tuning-path deck the shunt still fell back at every code and moved vs by 0.12 V, so it is no fix. The DAC's switch tree has many such nodes. Each hangs from a tap through conducting switches that carry no DC current, so those devices sit at V_DS = 0, where the transistor model changes its source and drain. A 100 Mohm resistor from each of the tree's 62 inner nodes to ground, which gives those switches a current, did not remove the fallback in either deck. A larger pivot tolerance, a larger gmin and more iterations did not change it either. The cause is still open, and it is the first lead for shortening the model bench. A later round of scratch decks (copies of the tt sample 1 tuning-path deck, codes 28 to 33 only, each deck alone on one core) gave these results. A larger relative tolerance (1e-3), a larger absolute current tolerance (1e-10 A) and a larger voltage tolerance (1e-5 V) each still fell back at all six points, in the same time. Gmin stepping switched off so that source stepping took over converged in 151 s against 23 s. Holding every unit's and both integrators' pcas node on a source at 1.005 V (the operating point's mean) still fell back at every point, so the pcas node is not the cause. With the default sparse solver in place of KLU and node sets taken from a converged operating point at code 32, the first point converged by Newton alone, and steps of 0.1 code that change no bit then converged at every point with gmin and source stepping off, while the step to code 33, which changes bit 0, failed Newton. So on the sparse solver only a change of the bits defeats Newton, while on KLU a point fails even where no bit changes. A sweep in steps of 0.05 code on the sparse solver, so that each bit's ramp between codes takes several points, still fell back at 17 of its 101 points, at the two points after the first and at the one or two points after each ramp, and took 67 s for five codes against 23 s for the same five codes in whole steps. The sweep stays on KLU with gmin stepping, whose output matches the sparse solver's, and the cause is still open.
+   The tuning-path sweep is the longest deck of every model run, about 11 minutes in a fresh-clone sign-off run with the other benches beside it. Its log shows a failed Newton solve and dynamic gmin stepping at each of the 64 codes. A scratch copy of the tt sample 1 deck from that run showed the same fallback at codes 30.0 and 30.1, where no bit changes, so the failure does not come from the size of the code step. Newton did not converge from the previous point even with 1000 iterations. Without the filter's units the tuning path alone fell back at 10 of 21 codes, 2 of 21 with cmgen's start-up devices removed, and 1 of 21 without vsbuf. Skipping the first full Newton attempt (``noopiter`` with an iteration limit of 8) gave the same output within 1e-11 V in about 20% less time, a larger gmin factor or fewer gmin steps did not help, and disabling gmin and source stepping fell back to a transient operating point that found a singular matrix at the pcas node of integrator 1. None of these changes was adopted. Further scratch decks with the bits on fixed sources and only a dummy source swept, so that nothing in the circuit changed from point to point, still fell back at three of five points, and the solutions agreed within 10 nV, so Newton fails to re-converge from an exact solution. With vs held by a source and cmgen working, the same deck converged at every point without gmin stepping, while with vcm held by a source and vsbuf working it still fell back at three of five. The failure therefore needs vsbuf's loop with the fourteen units as its load, and it also needs the DAC: with vdac on a source it converged at every point after the first, while ideal bias currents in place of the bias block changed nothing. A 10 nS shunt on every node (``rshunt`` of 100 Mohm) made the deck with ideal bias currents converge at every point, which points at high-impedance nodes, but on the whole tuning-path deck the shunt still fell back at every code and moved vs by 0.12 V, so it is no fix. The DAC's switch tree has many such nodes. Each hangs from a tap through conducting switches that carry no DC current, so those devices sit at V_DS = 0, where the transistor model changes its source and drain. A 100 Mohm resistor from each of the tree's 62 inner nodes to ground, which gives those switches a current, did not remove the fallback in either deck. A larger pivot tolerance, a larger gmin and more iterations did not change it either. The cause is still open, and it is the first lead for shortening the model bench. A later round of scratch decks (copies of the tt sample 1 tuning-path deck, codes 28 to 33 only, each deck alone on one core) gave these results. A larger relative tolerance (1e-3), a larger absolute current tolerance (1e-10 A) and a larger voltage tolerance (1e-5 V) each still fell back at all six points, in the same time. Gmin stepping switched off so that source stepping took over converged in 151 s against 23 s. Holding every unit's and both integrators' pcas node on a source at 1.005 V (the operating point's mean) still fell back at every point, so the pcas node is not the cause. With the default sparse solver in place of KLU and node sets taken from a converged operating point at code 32, the first point converged by Newton alone, and steps of 0.1 code that change no bit then converged at every point with gmin and source stepping off, while the step to code 33, which changes bit 0, failed Newton. So on the sparse solver only a change of the bits defeats Newton, while on KLU a point fails even where no bit changes. A sweep in steps of 0.05 code on the sparse solver, so that each bit's ramp between codes takes several points, still fell back at 17 of its 101 points, at the two points after the first and at the one or two points after each ramp, and took 67 s for five codes against 23 s for the same five codes in whole steps. With the DAC's transmission-gate tree replaced in a scratch copy by an ideal selection of the same taps, the sparse solver converged by Newton at every code from 30 to 34 after the first, while the same deck with the transistor tree fell back at every code, and removing cmgen's start-up devices changed nothing; so in the whole tuning-path deck the fallback comes from the switch tree. Bit levels that ramp over nine points between codes, swept in steps of 0.1 code, still fell back at about one point in ten and ran far slower. The sweep stays on KLU with gmin stepping, whose output matches the sparse solver's, and the tree is simulated on transistors, because the model takes the DAC from the netlist that it is judged by.
