@@ -111,6 +111,15 @@ def common_mode_errors(figures, steps):
     return errors
 
 
+
+def whole_search(corner, name):
+    """The full search from the supply ramp, its bp and lp common-mode errors, and AC at the code reached."""
+    steps = 6
+    code, done_us, figures = run_search(corner, f"{name}_tran", extra_control=common_mode_control(steps),
+                                        saves=COMMON_MODE_SAVES)
+    result = search.bandpass_at(corner, code, f"{name}_ac")
+    return {"code": code, "done_us": done_us, "errors": common_mode_errors(figures, steps), **result}
+
 SQUARE_WAVE_CONTROL = """let sq_gate = v(xchip.xcore.filter_inp) - v(xchip.xcore.filter_inn)
 let clock = v(xchip.cmp_clk)
 let vsq_step = v(xchip.xcore.vsq_hi) - v(xchip.xcore.vsq_lo)

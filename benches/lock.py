@@ -4,19 +4,15 @@ import sys
 
 import chip
 import measure
-import search
 import spice
 
 
 def main():
     corner = spice.Corner()
-    steps = 6
-    code, done_us, figures = chip.run_search(corner, "lock_tran", extra_control=chip.common_mode_control(steps),
-                                          saves=chip.COMMON_MODE_SAVES)
-    errors = chip.common_mode_errors(figures, steps)
-    result = search.bandpass_at(corner, code, "lock_ac")
-    print(f"code = {code}")
-    print(f"done_us = {done_us:.3f}")
+    result = chip.whole_search(corner, "lock")
+    errors = result["errors"]
+    print(f"code = {result['code']}")
+    print(f"done_us = {result['done_us']:.3f}")
     print(f"fo_mhz = {result['fo_hz'] / 1e6:.5f}")
     print(f"q_at_code = {result['q']:.4f}")
     print(f"gain_at_code = {result['gain']:.4f}")

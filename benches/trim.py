@@ -1,4 +1,5 @@
-"""AC search for bits 5 to 2, test-mode searches for bits 1 and 0, AC at the code reached."""
+"""AC search for bits 5 to 2, test-mode searches for bits 1 and 0, AC at the code reached, and at the
+extreme corners the whole search beside them."""
 
 import concurrent.futures
 import sys
@@ -9,8 +10,17 @@ import search
 import spice
 
 
+# signoff starts a project row's runs only after every locked row's, so the whole search at the
+# extreme corners runs here, from the start, rather than in the lock bench
+WHOLE_SEARCH_CORNERS = ("slow_cold", "fast_hot")
+
+
 def main():
     corner = spice.Corner()
+    whole = None
+    if corner.name in WHOLE_SEARCH_CORNERS:
+        whole_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        whole = whole_pool.submit(chip.whole_search, corner, "search")
 
     group, _ = search.ac_search(corner, bits=(5, 4, 3, 2), label="group")
 
@@ -54,6 +64,17 @@ def main():
     print(f"q = {results[code]['q']:.4f}")
     print(f"gain = {results[code]['gain']:.4f}")
     print(f"fo_err_pct = {error:.4f}")
+
+    if whole is not None:
+        result = whole.result()
+        whole_pool.shutdown()
+        print(f"search_code = {result['code']}")
+        print(f"search_done_us = {result['done_us']:.3f}")
+        print(f"search_fo_mhz = {result['fo_hz'] / 1e6:.5f}")
+        for node, error in result["errors"].items():
+            print(f"search_cm_{node}_mv = {error:.2f}")
+        print(f"search_cm_error_mv = {max(result['errors']['bp'], result['errors']['lp']):.2f}")
+        print(f"search_fo_err_pct = {measure.fo_error_pct(result['fo_hz']):.4f}")
     return 0
 
 

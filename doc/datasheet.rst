@@ -308,4 +308,3 @@ The following are open and listed in signoff/pending:
 - Under mismatch at fast_hot, one sample in ten reaches a Q of 3.66 and a peak gain of 1.180, beyond 3.6 and 1 dB.
 - Integrator 2's DC offset at bp is about 4.3 mV at one sigma, three times what the lock's dead zone allows together with the comparator. The model takes both offsets, but no common limit is set.
 - At fast_hot one PMOS cascode of the hp load units is in triode at DC, and at the current peaks of a 200 mVpp input some mirror devices leave saturation at every corner. HD3 stays within its limit.
-- The slow part of the common mode's settling is only roughly fitted in the model's plant.

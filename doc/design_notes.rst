@@ -477,6 +477,9 @@ One time constant for a node's settling
 Model one code low at fast_hot
    The model's search ended at code 23 at fast_hot, where the lock bench's transistor search ends at 24 (the 99-minute fresh-clone run). Cause: the model took f_o from the small-signal AC at every code, while during the search bp carries the square wave's fundamental, about 4/pi of the drive times the peak gain, and every unit's G falls by its describing gain at that swing. The step is 187 mV at fast_hot against 107 mV at slow_cold, because it follows the replica's overdrive, so the loss is largest there. Fix: the plant's f_o during the search is the small-signal f_o times the unit's describing gain at bp's fundamental, and the small-signal f_o still judges the code reached. The unit's DC transfer is swept to 0.5 V so that it covers that swing, and a code whose swing runs beyond it is left unsolved. The describing gain at the lock code is 0.9799, 0.9909 and 0.9962 at fast_hot, tt and slow_cold, and the model bench (``signoff sim`` at each corner without samples, schematic with extracted integrators) then ends at codes 24, 34 and 45, as the lock bench's searches of the README's run do at fast_hot and tt. At fast_hot this puts the model's lock 2.76% above 1 MHz (small-signal f_o at code 24), the same figure as its stress search with Q forced to 2.4 and 3.6 and a 3-sigma offset, and half the step moves the lock to code 23 while one and a half steps move it to 25. The swing therefore costs about a code at the fast corners, a share that the plan's f_o budget leaves out; a step that does not grow with the overdrive at the fast corners would remove it.
 
+Weight of the slow settling part in the search
+   The slow part of each node's settling is fitted only roughly, and at codes 16 to 20 it outlasts the hold. Its weight in the model's figures was measured by replaying the model from the block-bench outputs of the fresh-clone sign-off run of 2026-12-25 (its three corners and twenty samples at tt, schematic with extracted integrators), which reproduced each run's model code and forced_q_offset_worst_pct. With the slow part's time constants scaled by 0.5, 2 or 5 at every code, its kicks doubled, or the slow part removed, every run kept its lock code and the codes of its four searches with Q forced to 2.4 and 3.6 and a 3-sigma offset. Only a fixed time constant of 20 or 100 us at every code and node, which also slows the parts of hp and lp that fit at the range's lower end of 0.7 us, moved the lock by one code in three of the twenty samples, at worst to 2.15% from 1 MHz. So the fit's roughness leaves the model's figures unchanged, and the item is closed.
+
 Drift with a frozen code
 ------------------------
 

@@ -152,7 +152,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - The node common modes settled with a time constant near 5 us, so at slow_cold the full search kept bit 4 and ended at +5.3%, two codes above test mode.
      - serious
      - A common-mode amplifier on each of bp and lp, and the full search on transistors at slow_cold and fast_hot.
-     - lock bench at slow_cold and fast_hot (project row lock_corners), and ``cm_bp_mv`` and ``cm_lp_mv`` over the vote windows.
+     - the whole search at slow_cold and fast_hot in the trim bench (project row lock_corners), with ``search_cm_bp_mv`` and ``search_cm_lp_mv`` over the vote windows, and the lock bench's ``cm_bp_mv`` and ``cm_lp_mv`` at tt.
    * - 23
      - The peak gain was 1.054 at tt, 1.133 at fast_hot and 0.80 to 1.93 over the mismatch samples.
      - minor
@@ -167,7 +167,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - The direct triode sense cannot reach a 1 us common-mode time constant on 30 pF, and a sense small enough saturates at the current peaks.
      - serious
      - One common-mode amplifier each for bp and lp, driving the triode gates of that node's output branches.
-     - cmfb_loop: the phase margin, DC gain and unity-gain frequency of each amplifier's loop; lock bench: ``cm_bp_mv`` and ``cm_lp_mv``.
+     - cmfb_loop: the phase margin, DC gain and unity-gain frequency of each amplifier's loop; lock bench (tt) and trim bench (slow_cold and fast_hot): the bp and lp common-mode errors of the whole search.
    * - 26
      - An I_B-referred step does not move G by the same ratio at every corner, because the pair moves toward weak inversion when cold.
      - serious
