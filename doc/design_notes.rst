@@ -478,7 +478,7 @@ Model one code low at fast_hot
    The model's search ended at code 23 at fast_hot, where the lock bench's transistor search ends at 24 (the 99-minute fresh-clone run). Cause: the model took f_o from the small-signal AC at every code, while during the search bp carries the square wave's fundamental, about 4/pi of the drive times the peak gain, and every unit's G falls by its describing gain at that swing. The step is 187 mV at fast_hot against 107 mV at slow_cold, because it follows the replica's overdrive, so the loss is largest there. Fix: the plant's f_o during the search is the small-signal f_o times the unit's describing gain at bp's fundamental, and the small-signal f_o still judges the code reached. The unit's DC transfer is swept to 0.5 V so that it covers that swing, and a code whose swing runs beyond it is left unsolved. The describing gain at the lock code is 0.9799, 0.9909 and 0.9962 at fast_hot, tt and slow_cold, and the model bench (``signoff sim`` at each corner without samples, schematic with extracted integrators) then ends at codes 24, 34 and 45, as the lock bench's searches of the README's run do at fast_hot and tt. At fast_hot this puts the model's lock 2.76% above 1 MHz (small-signal f_o at code 24), the same figure as its stress search with Q forced to 2.4 and 3.6 and a 3-sigma offset, and half the step moves the lock to code 23 while one and a half steps move it to 25. The swing therefore costs about a code at the fast corners, a share that the plan's f_o budget leaves out; a step that does not grow with the overdrive at the fast corners would remove it.
 
 Weight of the slow settling part in the search
-   The slow part of each node's settling is fitted only roughly, and at codes 16 to 20 it outlasts the hold. Its weight in the model's figures was measured by replaying the model from the block-bench outputs of the fresh-clone sign-off run of 2026-12-25 (its three corners and twenty samples at tt, schematic with extracted integrators), which reproduced each run's model code and forced_q_offset_worst_pct. With the slow part's time constants scaled by 0.5, 2 or 5 at every code, its kicks doubled, or the slow part removed, every run kept its lock code and the codes of its four searches with Q forced to 2.4 and 3.6 and a 3-sigma offset. Only a fixed time constant of 20 or 100 us at every code and node, which also slows the parts of hp and lp that fit at the range's lower end of 0.7 us, moved the lock by one code in three of the twenty samples, at worst to 2.15% from 1 MHz. So the fit's roughness leaves the model's figures unchanged, and the item is closed.
+   The slow part of each node's settling is fitted only roughly, and at codes 16 to 20 it outlasts the hold. Its weight in the model's figures was measured by replaying the model from the block-bench outputs of the 82-minute fresh-clone run below (its three corners and twenty samples at tt, schematic with extracted integrators), which reproduced each run's model code and forced_q_offset_worst_pct. With the slow part's time constants scaled by 0.5, 2 or 5 at every code, its kicks doubled, or the slow part removed, every run kept its lock code and the codes of its four searches with Q forced to 2.4 and 3.6 and a 3-sigma offset. Only a fixed time constant of 20 or 100 us at every code and node, which also slows the parts of hp and lp that fit at the range's lower end of 0.7 us, moved the lock by one code in three of the twenty samples, at worst to 2.15% from 1 MHz. So the fit's roughness leaves the model's figures unchanged, and the item is closed.
 
 Drift with a frozen code
 ------------------------
@@ -558,6 +558,8 @@ In the first fresh-clone run of the release that added the model, the model benc
 
 The fresh-clone run that made the present README's figures, the first with every long deck on KLU and the common-mode amplifiers' code-following load, took 79 minutes on 8 cores: 73 for the filter's rows, 5 for its three faults and under one for the integrator's configuration. One niced simulation of another attempt and a few short scratch decks shared the machine for its first 35 minutes. From the bench folders, the model took 9 to 17 minutes a sample and 4 to 7 a corner, 260 minutes of bench time over its 23 runs, each running up to three decks at once. The trim bench took 31 to 32 minutes a corner, the lock bench 47 at tt beside the rest and 15 at slow_cold and fast_hot nearly alone, power 18, the ac bench 1 to 5 a sample, hd3 4, margins 2 to 3 and the flow 2, and every other bench a minute or less. The rows run in their order, so the lock bench at slow_cold and fast_hot, which a project row needs, started 57 minutes into the run and held the machine with little else for its last quarter of an hour. The twenty model samples are now the largest share of the work, and the aim of 30 minutes is not met. A second fresh-clone run, with only documents changed and nothing else on the machine, printed every figure of the first to the last digit in 65 minutes: 59 for the filter's rows and 5 for its faults. There the lock bench took 36 minutes at tt and 14 to 15 at slow_cold and fast_hot, trim 22 to 24 a corner, power 16 and the model 6 to 12 a sample. The README's table and the datasheet's plots come from these two runs, whose figures are the same.
 
+
+The next fresh-clone run, of the same circuits with only documents changed, took 82 minutes: 74 for the filter's rows, 6.5 for its faults and under one for the integrator's configuration, and it printed every figure of the README's runs again. Niced scratch decks of the solver experiments below shared the machine for about its first 40 minutes. Its folders show the lock bench at slow_cold and fast_hot starting 53 minutes into the run and ending at 75, with only those two transients running for most of that time. Cause: signoff starts a project row's runs only after the runs of every locked row, and the lock bench at those corners served the project row lock_corners alone. Fix: the trim bench, which the locked fo_trim row starts at every corner in the first minutes, runs the whole search at slow_cold and fast_hot beside its test-mode searches, and lock_corners reads it there (``trim.search_fo_err_pct``). The lock bench now runs at tt only, for the locked lock_typical row. The trim bench at slow_cold with this change (``signoff sim``, beside the faults of that run) took 19 minutes and printed code 44 and 1.5712% for the whole search and a largest bp and lp common-mode error of 2.88 mV, the lock bench's figures. The fresh-clone run of this change took 78 minutes: 67 for the filter's rows, 8 for its faults and under one for the integrator's configuration, with nothing else on the machine, and it printed every figure of the run before it to the last digit. The trim bench took 27 minutes at tt and 41 at slow_cold and fast_hot, where it now holds four whole-circuit transients at once, and ended 43 minutes into the run, with the lock bench at tt. The power bench's whole-search transient at tt then became the tail: the power row starts after the noise row, 49 minutes into the run, and took 20 minutes, 11 of them nearly alone. The model's 23 runs took 4 to 14 minutes each and ended at 58 minutes. Over the last four fresh-clone runs the same work took 65 to 82 minutes, so the change gains nothing that these runs can show by itself, and the aim of 30 minutes is not met.
 
 Solver of the long decks
    The whole-circuit transients and the model's tuning-path sweep ran on ngspice's default sparse solver. The full-search transient of the tt lock bench, rerun from the 99-minute run's folder with ``.options klu``, took 17.9 minutes of one core against about 28, with the same done time, final code and common-mode figures to every printed digit, and the model's tuning-path sweep took 5.9 against 8.2 minutes with its output within 1e-10 V (both beside other simulations of the session). The settling deck of the model agreed within 1e-10 V, while the 200 mVpp sine transient moved by 6.5 uV, a few percent of its third harmonic, so the sine decks stay on the default solver. Fix: the whole-circuit transients, the tuning-path sweep and the settling decks use KLU. The model bench on KLU then printed the same model code, fo_trim_err_pct, fo_agree_pct and forced_q_offset_worst_pct to every printed digit as the README's run at tt and in its samples 1 to 18 (``signoff sim`` of the model bench at tt, samples 19 and 20 stopped unfinished). The tuning-path sweep still starts dynamic gmin stepping at every one of its 64 codes, and neither a larger DC iteration limit (400) nor steps of 0.1 and 0.25 code avoided it.

@@ -20,12 +20,12 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`, 65 minutes on 8 cores), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists.
+Every figure below comes from `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`, 78 minutes on 8 cores, whose figures equal those of the two runs before it), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 0.34% (code 34, done at 75.9 us) | 1.57% (code 44) | 2.34% (code 24) | lock | met |
-| largest bp and lp common-mode error over the vote windows of the full search | | 1.9 mV | 2.9 mV | 2.6 mV | lock | |
+| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 0.34% (code 34, done at 75.9 us) | 1.57% (code 44) | 2.34% (code 24) | lock at tt, trim at slow_cold and fast_hot | met |
+| largest bp and lp common-mode error over the vote windows of the full search | | 1.9 mV | 2.9 mV | 2.6 mV | lock at tt, trim at slow_cold and fast_hot | |
 | fo_trim, f_o error after test mode | at most 4% | 0.34% (code 34) | 1.57% (code 44) | 0.21% (code 23) | trim | met |
 | q at the trimmed code | 2.4 to 3.6 | 3.07 | 2.90 | 3.32 | trim | met |
 | peak_gain (project row) | 0.891 to 1.122 | 1.024 | 0.964 | 1.106 | trim | met |
