@@ -111,6 +111,7 @@ def common_mode_errors(figures, steps):
     return errors
 
 
+
 def whole_search(corner, name):
     """The full search from the supply ramp, its bp and lp common-mode errors, and AC at the code reached."""
     steps = 6
@@ -118,17 +119,6 @@ def whole_search(corner, name):
                                         saves=COMMON_MODE_SAVES)
     result = search.bandpass_at(corner, code, f"{name}_ac")
     return {"code": code, "done_us": done_us, "errors": common_mode_errors(figures, steps), **result}
-
-
-def print_whole_search(result, prefix=""):
-    print(f"{prefix}code = {result['code']}")
-    print(f"{prefix}done_us = {result['done_us']:.3f}")
-    print(f"{prefix}fo_mhz = {result['fo_hz'] / 1e6:.5f}")
-    for node, error in result["errors"].items():
-        print(f"{prefix}cm_{node}_mv = {error:.2f}")
-    print(f"{prefix}cm_error_mv = {max(result['errors']['bp'], result['errors']['lp']):.2f}")
-    print(f"{prefix}fo_err_pct = {measure.fo_error_pct(result['fo_hz']):.4f}")
-
 
 SQUARE_WAVE_CONTROL = """let sq_gate = v(xchip.xcore.filter_inp) - v(xchip.xcore.filter_inn)
 let clock = v(xchip.cmp_clk)

@@ -3,15 +3,23 @@
 import sys
 
 import chip
+import measure
 import spice
 
 
 def main():
     corner = spice.Corner()
     result = chip.whole_search(corner, "lock")
-    chip.print_whole_search(result)
+    errors = result["errors"]
+    print(f"code = {result['code']}")
+    print(f"done_us = {result['done_us']:.3f}")
+    print(f"fo_mhz = {result['fo_hz'] / 1e6:.5f}")
     print(f"q_at_code = {result['q']:.4f}")
     print(f"gain_at_code = {result['gain']:.4f}")
+    for node, error in errors.items():
+        print(f"cm_{node}_mv = {error:.2f}")
+    print(f"cm_error_mv = {max(errors['bp'], errors['lp']):.2f}")
+    print(f"fo_err_pct = {measure.fo_error_pct(result['fo_hz']):.4f}")
     return 0
 
 

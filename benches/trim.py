@@ -66,8 +66,15 @@ def main():
     print(f"fo_err_pct = {error:.4f}")
 
     if whole is not None:
-        chip.print_whole_search(whole.result(), "search_")
+        result = whole.result()
         whole_pool.shutdown()
+        print(f"search_code = {result['code']}")
+        print(f"search_done_us = {result['done_us']:.3f}")
+        print(f"search_fo_mhz = {result['fo_hz'] / 1e6:.5f}")
+        for node, error in result["errors"].items():
+            print(f"search_cm_{node}_mv = {error:.2f}")
+        print(f"search_cm_error_mv = {max(result['errors']['bp'], result['errors']['lp']):.2f}")
+        print(f"search_fo_err_pct = {measure.fo_error_pct(result['fo_hz']):.4f}")
     return 0
 
 
