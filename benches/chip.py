@@ -112,12 +112,49 @@ def common_mode_errors(figures, steps):
 
 
 
-def whole_search(corner, name):
-    """The full search from the supply ramp, its bp and lp common-mode errors, and AC at the code reached."""
+# normal operation is averaged from 3 to 11 us after the search's last clock
+NORMAL_FROM_US = 3.0
+NORMAL_US = 8.0
+
+
+def power_control():
+    """meas lines for the supply current over the search, over step 2 and in normal operation."""
+    search_us = FULL_CYCLES * CLK_PERIOD_NS * 1e-3
+    step2_from, step2_to = vote_windows(2)[1]
+    step2_from -= SETTLE_CYCLES * CLK_PERIOD_NS * 1e-3
+    after_from = RELEASE_US + search_us + NORMAL_FROM_US
+    return (f"meas tran isearch avg i(vsupply) from={RELEASE_US}u to={RELEASE_US + search_us}u\n"
+            f"meas tran istep2 avg i(vsupply) from={RELEASE_US + step2_from}u to={RELEASE_US + step2_to}u\n"
+            f"meas tran inormal avg i(vsupply) from={after_from}u to={after_from + NORMAL_US}u")
+
+
+def power_figures(corner, figures):
+    """Supply power in mW over the search, over step 2 and in normal operation."""
+    currents = spice.need(figures, "isearch", "istep2", "inormal")
+    search_mw, step2_mw, normal_mw = (-current * corner.vdd * 1e3 for current in currents)
+    if min(search_mw, step2_mw, normal_mw) <= 0:
+        raise spice.SimulationError(f"supply sinks current: {search_mw}, {step2_mw}, {normal_mw} mW")
+    return {"search_mw": search_mw, "step2_mw": step2_mw, "normal_mw": normal_mw}
+
+
+def whole_search(corner, name, power=False):
+    """The full search from the supply ramp, its bp and lp common-mode errors, and AC at the code reached.
+
+    With power, the transient runs on past done for normal operation and the supply power is returned too.
+    """
     steps = 6
-    code, done_us, figures = run_search(corner, f"{name}_tran", extra_control=common_mode_control(steps),
-                                        saves=COMMON_MODE_SAVES)
+    control = common_mode_control(steps)
+    saves = COMMON_MODE_SAVES
+    margin_us = 8.0
+    if power:
+        control += "\n" + power_control()
+        saves += ("vsupply#branch",)
+        margin_us = NORMAL_FROM_US + NORMAL_US + 1.0
+    code, done_us, figures = run_search(corner, f"{name}_tran", margin_us=margin_us, extra_control=control,
+                                        saves=saves)
     result = search.bandpass_at(corner, code, f"{name}_ac")
+    if power:
+        result.update(power_figures(corner, figures))
     return {"code": code, "done_us": done_us, "errors": common_mode_errors(figures, steps), **result}
 
 SQUARE_WAVE_CONTROL = """let sq_gate = v(xchip.xcore.filter_inp) - v(xchip.xcore.filter_inn)

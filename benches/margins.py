@@ -17,6 +17,7 @@ INTEGRATORS = {"int1": "xcore.xfilter.xint1", "int2": "xcore.xfilter.xint2"}
 FINGER = "xcore.xfilter.xgk.xcore.xmip1"
 REPLICA = ("xcore.xcmgen.xm1", "sky130_fd_pr__nfet_01v8_lvt")
 CODES = (0, 32, 63)
+MID_CODE = 32
 # xmbr is the input finger on vcm that sets pcas
 KINDS = (("xmi", "input"), ("xmbr", "input"), ("xmp", "mirror"), ("xmn", "mirror"), ("xmt", "triode"))
 SATURATION = ("vds", "vdsat")
@@ -294,13 +295,38 @@ def dc_point(corner, code, devices):
     return parse_devices((folder / f"{name}.log").read_text())
 
 
-def peak_point(corner, devices):
+# the square wave runs 16 us from the operating point and is judged over its last 8 us, where the
+# start's own common-mode step has settled and a pumped oscillation has had time to grow
+SQUARE_STOP_US = 16.0
+SQUARE_FROM_US = 8.0
+
+
+def swing_run(corner, name, code, fo=None, devices=()):
+    """The sine at fo, or the square wave when fo is None, at a frozen code: each node's largest
+    common-mode error over the measured window and, for the given devices, their peak margins."""
+    if fo is None:
+        start, stop = SQUARE_FROM_US * 1e-6, SQUARE_STOP_US * 1e-6
+    else:
+        start, stop = search.sine_window(fo)
+    save, measures, keys = peak_control(devices, start, stop) if devices else ("save", "", [])
+    save += " " + search.common_mode_saves()
+    measures += "\n" + search.common_mode_swing_control(start, stop, "swing")
+    if fo is None:
+        deck = search.square_deck(corner, code, SQUARE_STOP_US, before=save, after=measures)
+    else:
+        deck = search.sine_deck(corner, code, fo, before=save, after=measures)
+    figures, _ = spice.run(corner, name, deck)
+    peaks = peak_results(figures, devices, keys) if devices else None
+    return search.common_mode_swings(figures, "swing"), peaks
+
+
+def swing_point(corner, devices):
+    """AC search, then the sine at f_o and the square wave at the code found."""
     code, _ = search.ac_search(corner, label="search")
     fo = search.bandpass_at(corner, code, "ac")["fo_hz"]
-    save, measures, keys = peak_control(devices, *search.sine_window(fo))
-    deck = search.sine_deck(corner, code, fo, before=save, after=measures)
-    figures, _ = spice.run(corner, "sine", deck)
-    return code, fo, peak_results(figures, devices, keys)
+    sine = swing_run(corner, "sine", code, fo, devices)
+    square = swing_run(corner, f"square_{code:02d}", code, None, devices)
+    return code, fo, sine, square
 
 
 def report(label, margins, ratios, labels, table=None):
@@ -316,6 +342,21 @@ def report(label, margins, ratios, labels, table=None):
     print(f"  largest triode ratio at {short(device, labels)}")
 
 
+def held_swing(*runs):
+    """Largest bp or lp common-mode error over the runs, in mV.
+
+    hp is left out, because its error moves integrator 1 and gmr alike.
+    """
+    if not runs:
+        raise MarginError("no swing runs")
+    return worst({(index, node): errors[node] for index, errors in enumerate(runs) for node in ("bp", "lp")}, "max")[1]
+
+
+def report_swing(label, errors):
+    for node, error in errors.items():
+        print(f"cm_{label}_{node}_mv = {error:.2f}")
+
+
 def main():
     corner = spice.Corner()
     netlist = corner.netlist.read_text()
@@ -323,10 +364,12 @@ def main():
     devices, labels = probed(netlist)
     saturated, triodes = split(devices)
 
-    # the dc points share one thread, so no more than two ngspice runs start at once
+    # the dc points and the square wave at mid-code share one thread, so no more than two ngspice
+    # runs start at once
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        peak = pool.submit(peak_point, corner, devices)
+        swing = pool.submit(swing_point, corner, devices)
         points = {code: pool.submit(dc_point, corner, code, devices) for code in CODES}
+        mid = pool.submit(swing_run, corner, f"square_{MID_CODE}", MID_CODE)
 
         # the dc figures go out first, so that they stay in the log when the search fails
         tables = {code: point.result() for code, point in points.items()}
@@ -334,10 +377,16 @@ def main():
             report(f"code{code}", saturation_margins(table, saturated), triode_ratios(table, triodes), labels, table)
         print(f"density_code32 = {density(tables[32], FINGER, REPLICA[0]):.4f}", flush=True)
 
-        code, fo, (peak_margins, peak_ratios) = peak.result()
+        mid_errors, _ = mid.result()
+        code, fo, (sine_errors, sine_peaks), (square_errors, square_peaks) = swing.result()
     print(f"code = {code}")
     print(f"fo_mhz = {fo / 1e6:.5f}")
-    report("peak", peak_margins, peak_ratios, labels)
+    report("peak", *sine_peaks, labels)
+    report("square_peak", *square_peaks, labels)
+    report_swing("sine", sine_errors)
+    report_swing("square", square_errors)
+    report_swing(f"square{MID_CODE}", mid_errors)
+    print(f"cm_swing_mv = {held_swing(sine_errors, square_errors, mid_errors):.2f}")
     return 0
 
 

@@ -10,11 +10,14 @@ LOAD_F = 0.5e-12
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
 
-def drivers(levels):
-    """DC logic levels into the core through kit buffers, as the tuner would drive them."""
+def drivers(levels, waves=None):
+    """Logic levels into the core through kit buffers, as the tuner would drive them; waves maps a
+    net to a source value that replaces its DC level."""
+    waves = waves or {}
     lines = []
     for net, high in levels.items():
-        lines.append(f"v{net}_in {net}_in 0 {{{'vdd' if high else 0}}}")
+        value = waves.get(net, f"{{{'vdd' if high else 0}}}")
+        lines.append(f"v{net}_in {net}_in 0 {value}")
         lines.append(f"xbuf_{net} {net}_in 0 0 vdd vdd {net} {BUFFER}")
     return "\n".join(lines)
 
@@ -30,12 +33,19 @@ def code_levels(code, tune=False, sq=False, cmp_clk=False):
 AC_SOURCES = "vsourcep sourcep vcm dc 0 ac 0.5\nvsourcen sourcen vcm dc 0 ac 0.5 180"
 
 
-def core_bench(corner, code, load_f=LOAD_F, extra="", sources=AC_SOURCES):
-    """Core at a code, inputs from 1 kohm a side around vcm, bp loaded with load_f a side."""
+# the tuner's 1 MHz square wave with 1 ns edges, first edge at 0.5 us
+SQUARE_WAVE = "pulse(0 {vdd} 0.5u 1n 1n 499n 1u)"
+
+
+def core_bench(corner, code, load_f=LOAD_F, extra="", sources=AC_SOURCES, square_wave=False):
+    """Core at a code, inputs from 1 kohm a side around vcm, bp loaded with load_f a side; with
+    square_wave, tune is high and sq runs."""
+    levels = code_levels(code, tune=square_wave)
+    waves = {"sq": SQUARE_WAVE} if square_wave else None
     return f"""core at code {code}, {corner.name}
 {corner.includes(*CORE_FILES, kit_cells=[BUFFER])}
 vsupply vdd 0 {{vdd}}
-{drivers(code_levels(code))}
+{drivers(levels, waves)}
 rinp inp sourcep 1k
 rinn inn sourcen 1k
 {sources}
@@ -136,3 +146,34 @@ tran {period / 400} {stop} 0 {period / 200}
 .endc
 .end
 """
+
+
+def square_deck(corner, code, stop_us, before="", after=""):
+    """The core at a frozen code with the square wave on its input from the operating point."""
+    return core_bench(corner, code, square_wave=True) + f"""
+.control
+{before}
+tran 5n {stop_us}u 0 10n
+{after}
+.endc
+.end
+"""
+
+
+def common_mode_saves():
+    return " ".join(["vcm"] + [net for pair in node_nets().values() for net in pair])
+
+
+def common_mode_swing_control(start, stop, label):
+    """meas lines for each node's largest common-mode distance from vcm over start to stop, in s."""
+    lines = []
+    for node, (plus, minus) in node_nets().items():
+        lines.append(f"let cm_{node}_{label} = abs((v({plus}) + v({minus}))/2 - v(vcm))")
+        lines.append(f"meas tran cm_{node}_{label}_max max cm_{node}_{label} from={start:.6e} to={stop:.6e}")
+    return "\n".join(lines)
+
+
+def common_mode_swings(figures, label):
+    """Each node's largest common-mode error in mV from common_mode_swing_control's figures."""
+    values = spice.need(figures, *(f"cm_{node}_{label}_max" for node in node_nets()))
+    return {node: 1e3 * value for node, value in zip(node_nets(), values)}

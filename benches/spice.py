@@ -85,15 +85,18 @@ def kit_subckts(names):
     return "\n".join(found) + "\n"
 
 
-def run(corner, name, text, timeout=3600):
+def run(corner, name, text):
     """Run one deck in the corner's folder and return its printed figures and log."""
+    # No wall-clock limit here: a slower machine must not fail a sound run. Every deck has a fixed
+    # stop time and step ceiling, ngspice's iteration counts bound each point, and a transient whose
+    # step collapses stops with "timestep too small", which the log check below turns into a failure.
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
         env={**os.environ, "ROOT": str(ROOT)},
     )
     log = result.stdout + result.stderr

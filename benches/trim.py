@@ -12,7 +12,7 @@ import spice
 
 # signoff starts a project row's runs only after every locked row's, so the whole search at the
 # extreme corners runs here, from the start, rather than in the lock bench
-WHOLE_SEARCH_CORNERS = ("slow_cold", "fast_hot")
+WHOLE_SEARCH_CORNERS = ("slow_cold", "slow_cold_low_rc", "fast_hot")
 
 
 def main():
@@ -30,12 +30,16 @@ def main():
     if group <= 55:
         starts["test_mode_above"] = group + 4
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(starts)) as pool:
+        # the test-mode search from the searched group also measures the square wave and the
+        # node common modes over its two vote windows
+        measured = chip.square_wave_control() + "\n" + chip.common_mode_control(2)
         runs = {name: pool.submit(chip.run_search, corner, name, test_code=start,
-                                  extra_control=chip.square_wave_control() if name == "test_mode" else "",
-                                  saves=chip.SQUARE_WAVE_SAVES if name == "test_mode" else ())
+                                  extra_control=measured if name == "test_mode" else "",
+                                  saves=chip.SQUARE_WAVE_SAVES + chip.COMMON_MODE_SAVES if name == "test_mode" else ())
                 for name, start in starts.items()}
         searches = {name: run.result()[:2] for name, run in runs.items()}
     vsq_step, sq_delay = chip.square_wave_figures(corner, "test_mode", runs["test_mode"].result()[2])
+    test_errors = chip.common_mode_errors(runs["test_mode"].result()[2], 2)
 
     code, done_us = searches["test_mode"]
     if code >> 2 != group >> 2:
@@ -60,6 +64,9 @@ def main():
     print(f"code = {code}")
     print(f"done_us = {done_us:.3f}")
     print(f"direction_failures = {failures}")
+    for node, value in test_errors.items():
+        print(f"test_cm_{node}_mv = {value:.2f}")
+    print(f"test_cm_error_mv = {max(test_errors['bp'], test_errors['lp']):.2f}")
     print(f"fo_mhz = {results[code]['fo_hz'] / 1e6:.5f}")
     print(f"q = {results[code]['q']:.4f}")
     print(f"gain = {results[code]['gain']:.4f}")

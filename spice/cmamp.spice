@@ -5,22 +5,41 @@
 xmb1 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2 ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbn pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak inversion, so the tails keep their current with 0.13 V at slow_cold
-xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmta1 taila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmta2 taila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmta3 taila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtb1 tailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtb2 tailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmtb3 tailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* moderate inversion for fold matching, 0.3 V of vdsat against 0.6 V of room at slow_cold
+xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tails
+* The pairs are nmos and their tails sink to vss. A pmos pair from vdd left its tails 63 mV at
+* ss, -40 C and 1.7 V, below vdsat, so the tail current followed the lower input and the pairs
+* rectified the differential swing into a common-mode signal at twice f_o.
+xmta1 taila ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmta2 taila ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmta3 taila ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtb1 tailb ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtb2 tailb ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtb3 tailb ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * difference pairs
-* gm/ID 18 at 1.3 uA and 75 um2 a device for the offset. The bulks stay on vdd, because the
-* body effect then raises V_T at fast_hot, where the drains have the least room.
-xm1 senseref inp taila vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xm2 sense vcm taila vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xm3 senseref inn tailb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xm4 sense vcm tailb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* weak inversion, 75 um2 a device for the offset
+xm1 senseref inp taila vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xm2 sense vcm taila vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xm3 senseref inn tailb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xm4 sense vcm tailb vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* folds
+* twice a tail's current into each output, so the load keeps one tail's current as before
+xmfr1 senseref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfr2 senseref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfr3 senseref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfr4 senseref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfr5 senseref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfr6 senseref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfs1 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfs2 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfs3 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfs4 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfs5 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfs6 sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load
 * Thirteen l 0.5 segments in series make a long diode whose threshold follows the l 0.5

@@ -59,3 +59,32 @@ def test_a_search_without_the_compiled_tuner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("ngspice was started"))
     with pytest.raises(spice.SimulationError, match="make rtl"):
         chip.run_search(None, "lock_tran")
+
+
+class PowerCorner:
+    vdd = 1.8
+
+
+def test_power_figures_turn_supply_current_into_milliwatts():
+    # the supply source's current is negative while it delivers power
+    figures = {"isearch": -0.5e-3, "istep2": -0.6e-3, "inormal": -0.4e-3}
+    power = chip.power_figures(PowerCorner(), figures)
+    assert power["search_mw"] == pytest.approx(0.9)
+    assert power["step2_mw"] == pytest.approx(1.08)
+    assert power["normal_mw"] == pytest.approx(0.72)
+
+
+def test_power_figures_fail_on_a_sinking_supply_or_a_missing_window():
+    with pytest.raises(spice.SimulationError, match="sinks current"):
+        chip.power_figures(PowerCorner(), {"isearch": 0.5e-3, "istep2": -0.6e-3, "inormal": -0.4e-3})
+    with pytest.raises(spice.SimulationError, match="missing figures: inormal"):
+        chip.power_figures(PowerCorner(), {"isearch": -0.5e-3, "istep2": -0.6e-3})
+
+
+def test_power_control_averages_the_search_step_two_and_normal_operation():
+    text = chip.power_control()
+    release, search_end = chip.RELEASE_US, chip.RELEASE_US + chip.FULL_CYCLES * chip.CLK_PERIOD_NS * 1e-3
+    assert f"isearch avg i(vsupply) from={release}u to={search_end}u" in text
+    # step 2 settles from 22 us after release and votes until 36 us
+    assert f"istep2 avg i(vsupply) from={release + 26.0}u to={release + 36.0}u" in text
+    assert f"inormal avg i(vsupply) from={search_end + chip.NORMAL_FROM_US}u" in text

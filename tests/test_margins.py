@@ -213,3 +213,20 @@ def test_peak_results_known_answers_and_a_triode_at_threshold():
         margins.peak_results(figures, DEVICES, keys)
     with pytest.raises(MarginError):
         margins.peak_results(figures, DEVICES, keys[::-1])
+
+
+def test_held_swing_takes_the_worst_bp_or_lp_in_both_orders():
+    quiet = {"hp": 40.0, "bp": 0.8, "lp": 0.6}
+    pumped = {"hp": 1.0, "bp": 2.0, "lp": 31.5}
+    assert margins.held_swing(quiet, pumped) == pytest.approx(31.5)
+    assert margins.held_swing(pumped, quiet) == pytest.approx(31.5)
+    assert margins.held_swing(quiet) == pytest.approx(0.8)
+
+
+def test_held_swing_fails_without_runs_or_a_node():
+    with pytest.raises(margins.MarginError):
+        margins.held_swing()
+    with pytest.raises(KeyError):
+        margins.held_swing({"hp": 1.0, "bp": 2.0})
+    with pytest.raises(margins.MarginError, match="nan"):
+        margins.held_swing({"hp": 1.0, "bp": float("nan"), "lp": 2.0})

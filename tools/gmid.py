@@ -61,7 +61,7 @@ wrdata sweep.txt v(g) {vector}
 def run_one(device, corner, length):
     with tempfile.TemporaryDirectory() as work:
         Path(work, "sweep.sp").write_text(deck(device, corner, length))
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True)
         table = Path(work, "sweep.txt")
         if result.returncode != 0 or not table.exists():
             raise RuntimeError(f"ngspice failed for {device} {corner['name']} l={length}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
