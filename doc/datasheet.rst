@@ -8,7 +8,7 @@ Operation
 
 Every unit has a tail-less nfet_01v8_lvt input pair of five 0.5 um fingers a side, with its sources on the shared node vs, which vsbuf drives from a 6-bit res_high_po tap string. Lowering vs raises every unit's overdrive and so G and f_o together, while Q and the peak gain are unit ratios and track the code. A replica input finger in cmgen sets vcm one V_GS above the string's middle tap, so at code 32 every unit runs at the replica's current density and its G follows the constant-gm bias resistor R_B.
 
-The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span from about 0.3 times the mid-code G to 1.6 to 1.8 times it at every corner and crossing (tuning-path testbench, schematic). The bp and lp nodes each have a common-mode amplifier that compares the node with vcm and drives the triode gates under the output branches of the integrator on that node. The amplifier's load is a pair of diodes fed from a copy of two unit input fingers, so its gain falls as the code raises the branch current. This holds the loop's phase margin at code 63, where the loop's crossover is highest, and keeps its time constant within 1 us at the lowest code that a search visits. The hp node is held by the units' own triode sense.
+The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span from about 0.3 times the mid-code G to 1.6 to 1.8 times it at every corner and crossing (tuning-path testbench, schematic). The bp and lp nodes each have a common-mode amplifier that compares the node with vcm through NMOS difference pairs folded into PMOS sources and drives the triode gates under the output branches of the integrator on that node. The pairs' tails sink to vss, so at the lowest supply and the highest bias current they keep their current under the full signal swing and pass none of it to the common-mode loop. The amplifier's load is a pair of diodes fed from a copy of two unit input fingers, so its gain falls as the code raises the branch current. This holds the loop's phase margin at code 63, where the loop's crossover is highest, and keeps its time constant within 1 us at the lowest code that a search visits. The hp node is held by the units' own triode sense.
 
 After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. A sum of zero clears it too, because near the lock point an offset at bp splits the votes of the rising and falling edges, and clearing the bit there moves the lock down against the square wave's harmonic bias. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
 

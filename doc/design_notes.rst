@@ -63,6 +63,9 @@ Common-mode amplifier balanced far from vcm
 Common-mode amplifier tails at slow_cold
    The amplifier's PMOS tails ran out of room at slow_cold, where vdd - vcm is 0.8 V against a pfet_01v8_lvt threshold near 0.68 V. Fix: wide input devices and tails in weak inversion, with the bulks on vdd.
 
+Common modes pumped at slow_cold_low_rc
+   A whole search from a supply ramp at ss, -40 C and 1.7 V with low passives (schematic, integrators extracted, run outside CI) ended at code 0, 0.402 MHz and 59.8% low, with bp and lp 140 to 320 mV from vcm in every vote, and the hd3 bench there read -11.8 dBc. A scratch copy of the margins bench's sine deck at that corner (code 24, 200 mVpp at f_o from the operating point) showed the mechanism. The bp differential amplitude did not settle at 0.10 V but kept growing, to 0.15 V at 7 us and 0.6 V at 10 us, while the amplifiers' outputs swung at twice f_o, bp_sense by about 170 mV peak to peak after 5 us. The operating point there put the amplifier's PMOS tails at 63 mV of V_SD against a vdsat of 69 mV, so each tail's current followed the lower of its pair's two gates. The pairs thereby rectified the differential swing into a common-mode signal at 2 f_o, the loop moved the triode gates of the integrator's output branches at 2 f_o, and that modulated the integrator's G at twice the signal frequency. This parametric pumping took negative damping from the swing and grew into the limit cycle of the whole search. Small signals could not show it, which is why each loop's own bench and a common-mode kick at rest were sound. With the six tail devices replaced by ideal current sources of the same 2.9 uA in a scratch copy, bp and lp stayed within 0.6 mV of vcm and the amplitude held at 0.108 V. Fix: the difference pairs are nfet_01v8_lvt with their tails to vss, where they have about 0.4 V, and each output takes a PMOS fold of twice a tail's current, so the load diodes keep their current and the loop keeps its sign. The margins bench now runs the square wave at mid-code and at the AC-searched code beside the sine and prints each node's common-mode error as ``cm_swing_mv`` (row cm_swing, 15 mV for bp and lp, every corner). At slow_cold_low_rc (``signoff sim`` of each bench, schematic, integrators extracted) it read 294.7 mV with the PMOS pairs, which missed the row, and 1.32 mV with the folded ones, with V_DS - V_DSAT at the sine's current peaks from -514.3 to -26.4 mV. The whole search there (lock bench) then ended at code 25, 1.0198 MHz and 1.98%, with bp and lp within 1.23 and 1.95 mV of vcm over the votes, and test mode (trim bench) at code 25 with Q 3.24 and a peak gain of 1.078. cmfb_loop's worst phase margin over the four corners moved from 49.8 degrees (bp at code 63, slow_cold_low_rc) to 58.7 (bp at code 16, the same corner), and bp's time constant at code 16 from 0.36 to 0.64 us to 0.45 to 0.71 us. The planted fault that lengthens the load mirror still fails cmfb_stability, at 37.7 degrees at slow_cold_low_rc. From the operating point the square wave at code 32 did not set the oscillation off with the PMOS pairs (7.7 mV at hp, 3.8 mV at bp), while the square wave at the searched code did (294.7 mV), so the bench keeps both.
+
 Loop-gain bench artefacts
    Breaking every common-mode loop at once, or breaking at the amplifier output and so dropping its gate load, gave wrong margins, and a phase wrap at fast_hot code 63 read as instability. Fix: one break at a time at the amplifier inputs, the gmr inputs opened together with the hp sense, and the DC phase taken out before the margin is read.
 

@@ -213,3 +213,53 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - minor
      - hp is held within its swing's headroom, and bp and lp within 15 mV.
      - ac bench: ``cm_hp_mv``, ``cm_bp_mv`` and ``cm_lp_mv`` over the ten samples at tt.
+
+Production margins and sign-off cost
+------------------------------------
+
+Once every locked row was met, the plan's production margins and the cost of the sign-off were reviewed once more against the specification, the plan and the built netlists, and a crossing run outside CI added one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - ff, 105 C and 1.7 V ended test mode at +3.57%, about 2% of it from compression at the square wave's swing, which no finer step removes.
+     - serious
+     - Compression enters the lock's error budget, the square-wave step follows the code in use, and a sampling delay, if used, centres the whole error band.
+     - not built yet (pending ``lock_margin``).
+   * - 36
+     - ss, 105 C and 1.7 V already locks at code 59 of 63, so a uniform string cannot halve the step, and the global mismatch of the tuning path moves every unit at once with no mismatch run where the range ends bind.
+     - serious
+     - The span holds each end's lock plus 3 sigma of the global spread, the replica and bias pair grow, the step is finer where the locks fall, and mismatch runs at both range ends.
+     - not built yet (pending ``lock_margin``).
+   * - 37
+     - A triode R_z at the capacitors' output end has no gate room at slow_cold.
+     - serious
+     - R_z goes between each capacitor's bottom plate and vss as an NMOS triode device gated from a copy of a unit finger's current.
+     - not built yet (pending ``q_mismatch_corners``).
+   * - 38
+     - A cascoded reference removes well under half of the frozen code's supply drift.
+     - serious
+     - Split the supply term with forced-I_B and forced-vs sweeps first, then cut the largest share.
+     - not built yet (pending ``retrim``).
+   * - 39
+     - Deleting the power bench would leave the locked power row without a figure, and the CPU budget did not close.
+     - serious
+     - The power row reads ``lock.power_mw`` from the lock bench's own transient at tt, and each bench gets a CPU budget.
+     - lock bench: ``power_mw``, the larger of ``search_mw`` and ``normal_mw``, with ``step2_mw`` beside them. The CPU budget is open (pending ``ci_time``).
+   * - 40
+     - At ss, -40 C and 1.7 V with low passives the whole search ended at code 0, 59.8% from 1 MHz, with bp and lp 140 to 320 mV from vcm in every vote, and a 200 mVpp sine at f_o read -11.8 dBc.
+     - serious
+     - The common-mode amplifiers' PMOS tails had 63 mV against a vdsat of 69 mV there, so the pairs rectified the differential swing into a common mode at 2 f_o that pumped the integrators. The pairs are now NMOS with tails to vss and PMOS folds (design notes, common modes pumped at slow_cold_low_rc), and slow_cold_low_rc is a corner of the sign-off.
+     - margins bench: ``cm_swing_mv``, the largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at mid-code and at the searched code (row cm_swing, 15 mV, every corner), with ``margin_peak_mv`` and ``margin_square_peak_mv`` beside it; trim bench: the whole search at slow_cold_low_rc (row lock_corners) and ``test_cm_error_mv`` over the test-mode votes at every corner and crossing.
+   * - 41
+     - Both edge columns of the capacitor array belong to one side, which gives the sides a systematic capacitance difference.
+     - minor
+     - Dummy plates at both edges, or an order whose edge columns belong one to each side, at the next drawing work.
+     - not built yet (pending ``mim_edge_columns``).
