@@ -76,7 +76,7 @@ Ports
 Characteristics
 ---------------
 
-The figures are from the sign-off run quoted in the README: transistors on the schematic, both integrators from the extracted layout (capacitance only), and the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
+The figures are from the sign-off run quoted in the README: transistors on the schematic, both integrators from the extracted layout (capacitance only), and the tuner as RTL in d_cosim. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance), slow_cold_low_rc (ss, 1.7 V, -40 C, low resistance and capacitance) and fast_hot (ff, 1.9 V, 105 C, low resistance and capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -84,80 +84,101 @@ The figures are from the sign-off run quoted in the README: transistors on the s
    * - parameter
      - tt
      - slow_cold
+     - slow_cold_low_rc
      - fast_hot
      - limit
    * - f_o before trim, code 32 (MHz)
-     - 0.961
-     - 0.759
-     - 1.220
+     - 0.960
+     - 0.758
+     - 1.203
+     - 1.218
      -
    * - f_o at codes 0 and 63 (MHz)
-     - 0.308, 1.578
-     - 0.228, 1.331
-     - 0.409, 1.858
+     - 0.307, 1.574
+     - 0.227, 1.330
+     - 0.400, 1.983
+     - 0.409, 1.854
      -
    * - f_o error after test-mode trim (%)
-     - 0.34
-     - 1.57
-     - 0.21
+     - 2.23
+     - 1.99
+     - 1.98
+     - 0.37
      - 4
    * - code after trim
-     - 34
-     - 44
+     - 35
+     - 46
+     - 25
      - 23
      -
    * - f_o error after the full search (%)
-     - 0.34 (code 34)
-     - 1.57 (code 44)
-     - 2.34 (code 24)
+     - 2.23 (code 35)
+     - 1.99 (code 46)
+     - 1.98 (code 25)
+     - 2.17 (code 24)
      - 4
    * - Q at the trimmed code
      - 3.07
-     - 2.90
+     - 2.89
+     - 3.24
      - 3.32
      - 2.4 to 3.6
    * - peak gain at the trimmed code
-     - 1.024
-     - 0.964
-     - 1.106
+     - 1.021
+     - 0.959
+     - 1.078
+     - 1.105
      - 0.891 to 1.122 (1 dB)
    * - HD3, 200 mVpp differential at f_o (dBc)
-     - -69.5
-     - -56.4
-     - -66.7
+     - -64.0
+     - -56.3
+     - -58.2
+     - -64.8
      - -36
    * - output noise, 0.5 to 2 MHz at 105 C (uVrms)
-     - 165.9
-     - 154.2
-     - 180.1
+     - 165.8
+     - 154.1
+     - 180.3
+     - 179.9
      - 200
    * - unit noise factor xi at 1 MHz, 105 C
      - 8.65
      - 9.20
+     - 8.80
      - 8.45
      -
    * - vsq_hi - vsq_lo (mV)
      - 139
-     - 104
-     - 182
+     - 105
+     - 118
+     - 183
      -
    * - delay of the square wave's fundamental at the gK gates behind cmp_clk (ns)
-     - 1.38
-     - 1.33
-     - 1.59
+     - 1.52
+     - 1.32
+     - 1.54
+     - 1.57
      -
+   * - largest bp and lp common-mode error under the 200 mVpp sine and the square wave (mV)
+     - 1.36
+     - 0.86
+     - 1.32
+     - 2.11
+     - 15
    * - unit-to-replica current density at code 32
      - 1.017
      - 0.989
+     - 0.984
      - 1.034
      - 0.95 to 1.05
    * - supply power at 1.8 V, larger of search and normal operation (mW)
-     - 0.827 (search), 0.738 (normal)
+     - 0.856 (search), 0.786 (normal)
+     -
      -
      -
      - 1.2
 
-Over ten fixed-seed mismatch samples at tt, Q ranges from 2.97 to 3.28, the peak gain from 0.988 to 1.044, bp and lp stay within 4.5 mV of vcm, hp within 50.3 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.5 to +4.6 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators) give Q from 3.17 to 3.66 and a peak gain from 1.058 to 1.180, and ten at slow_cold give Q from 2.80 to 3.07 and a peak gain from 0.940 to 0.995. The search's power is the average over reset release to done, and step 2 (code 48 at tt) draws 1.100 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+Over ten fixed-seed mismatch samples at tt, Q ranges from 2.96 to 3.27, the peak gain from 0.975 to 1.042, bp and lp stay within 2.8 mV of vcm, hp within 50.2 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.4 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators, run on the design before the common-mode amplifiers' pairs were folded) give Q from 3.17 to 3.66 and a peak gain from 1.058 to 1.180, and ten at slow_cold give Q from 2.80 to 3.07 and a peak gain from 0.940 to 0.995. The search's power is the average over reset release to done in the lock bench's own transient, normal operation is the average from 3 to 11 us after the search's last clock, and step 2 (code 48 at tt) draws 1.127 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
 
 The bandpass response at codes 0, 32 and 63 at tt and the output noise density at 105 C come from the same run (model and noise benches, transistor AC and .noise).
 
@@ -196,49 +217,57 @@ The filter is then the three node equations of hp, bp and lp, with each unit's G
    * - figure (model bench)
      - tt
      - slow_cold
+     - slow_cold_low_rc
      - fast_hot
      - limit
    * - model f_o at codes 0, 32 and 63 (MHz)
-     - 0.312, 0.965, 1.578
-     - 0.231, 0.763, 1.334
-     - 0.413, 1.224, 1.852
+     - 0.311, 0.963, 1.574
+     - 0.231, 0.762, 1.331
+     - 0.406, 1.209, 1.985
+     - 0.413, 1.222, 1.848
      -
    * - transistor f_o at the same codes, whole filter by AC (MHz)
-     - 0.308, 0.961, 1.578
-     - 0.228, 0.759, 1.331
-     - 0.409, 1.220, 1.858
+     - 0.307, 0.960, 1.574
+     - 0.227, 0.758, 1.330
+     - 0.400, 1.203, 1.983
+     - 0.409, 1.218, 1.854
      -
    * - model_agreement, worst over those codes and the model's lock code (%)
-     - 1.17
-     - 1.62
+     - 1.18
+     - 1.64
+     - 1.53
      - 1.01
      - 2
    * - code after the model's full search (transistor trim bench in brackets)
-     - 34 (34)
-     - 45 (44)
+     - 34 (35)
+     - 45 (46)
+     - 24 (25)
      - 24 (23)
      -
    * - f_o error after the model's full search (%)
-     - 0.68
-     - 0.63
-     - 2.76
+     - 0.49
+     - 0.46
+     - 0.03
+     - 2.58
      - 4
    * - model Q and peak gain at that code
-     - 3.08, 1.027
+     - 3.08, 1.028
      - 2.98, 0.991
-     - 3.20, 1.067
+     - 3.17, 1.055
+     - 3.21, 1.067
      -
    * - model HD3 at 200 mVpp (dBc) and noise from 0.5 to 2 MHz at the corner's temperature (uVrms)
-     - -71.9, 144.7
-     - -73.7, 114.8
-     - -69.7, 181.3
+     - -71.9, 144.6
+     - -73.7, 114.6
+     - -67.7, 135.3
+     - -69.7, 181.1
      -
 
-Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.10 to 2.30% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.5 to +1.9 mV in the samples' block benches. The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
+Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.03 to 2.31% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.5 to +1.9 mV in the samples' block benches. The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
 
 .. image:: plots/fo_code.png
 
-Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 1.23% from 1 MHz, against 0.68% at tt and 2.76% at fast_hot. Test mode from each of the 64 start codes keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all three corners (``test_mode_direction_failures`` is 0).
+Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 1.40% from 1 MHz, against 0.49% at tt, 0.03% at slow_cold_low_rc and 2.58% at fast_hot. Test mode from each of the 64 start codes keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all four corners (``test_mode_direction_failures`` is 0).
 
 Tuner logic
 -----------
@@ -270,7 +299,7 @@ rst_n is timed as a synchronous input, so its release must come from logic clock
 Drift and repeat search
 -----------------------
 
-The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift`` on the present design, schematic with the integrator extracted), f_o moves 7.6 to 16.0% over -40 to 105 C and 5.3 to 6.3% over 1.7 to 1.9 V, which is about 0.05 to 0.11% a degree and 2.7 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, which with the largest trim error of 1.57% (trim bench at slow_cold, README's run) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
+The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift`` on the design before the common-mode amplifiers' pairs were folded, schematic with the integrator extracted), f_o moves 7.6 to 16.0% over -40 to 105 C and 5.3 to 6.3% over 1.7 to 1.9 V, which is about 0.05 to 0.11% a degree and 2.7 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, each of which with the largest trim error of 2.23% (trim bench at tt, README's run) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
 
 Layout
 ------

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "slow_cold_low_rc", "fast_hot")
 
 
 def one(root, pattern):
@@ -67,7 +67,8 @@ def tuning_plot(root, out):
 def noise_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        path = one(root, f"spec/noise/{corner}*/noise/noise_density.txt")
+        # the noise row runs at 105 C, which names each folder after its corner
+        path = one(root, f"spec/noise/{corner}_temp_*/noise/noise_density.txt")
         table = measure.read_table(path, ["frequency", "onoise_spectrum"])
         ax.semilogx(table["frequency"] / 1e6, 1e9 * table["onoise_spectrum"], label=path.parent.parent.name)
     finish(fig, ax, out / "noise_density.png", "frequency (MHz)", "bp output noise (nV/rtHz)", legend_size=7)

@@ -20,38 +20,44 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone (`signoff run signoff/arbitune.toml`, 78 minutes on 8 cores, whose figures equal those of the two runs before it), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists.
+Every figure below comes from `.ci/run` in a fresh clone of the commit that folded the common-mode amplifiers' input pairs (`signoff run signoff/arbitune.toml`, 66 minutes on 8 cores and 483 CPU-minutes, with a niced crossings run sharing its first 15 minutes), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom.
 
-| row | limit | tt | slow_cold | fast_hot | bench | status |
-|---|---|---|---|---|---|---|
-| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 0.34% (code 34, done at 75.9 us) | 1.57% (code 44) | 2.34% (code 24) | lock at tt, trim at slow_cold and fast_hot | met |
-| largest bp and lp common-mode error over the vote windows of the full search | | 1.9 mV | 2.9 mV | 2.6 mV | lock at tt, trim at slow_cold and fast_hot | |
-| fo_trim, f_o error after test mode | at most 4% | 0.34% (code 34) | 1.57% (code 44) | 0.21% (code 23) | trim | met |
-| q at the trimmed code | 2.4 to 3.6 | 3.07 | 2.90 | 3.32 | trim | met |
-| peak_gain (project row) | 0.891 to 1.122 | 1.024 | 0.964 | 1.106 | trim | met |
-| trim_directions (project row) | 0 | 0 | 0 | 0 | trim | met |
-| q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.97 to 3.28 | | | ac | met |
-| hd3, 200 mVpp at f_o | at most -36 dBc | -69.5 dBc | -56.4 dBc | -66.7 dBc | hd3 | met, stretch met |
-| noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 165.9 | 154.2 | 180.1 | noise | met |
-| power at 1.8 V, larger of the search average and normal operation | at most 1.2 mW | 0.827 mW (search), 0.738 mW (normal), 1.100 mW during step 2 at code 48 | | | power | met |
-| vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 77.8 | 80.2 | 74.6 | vsbuf_loop | met |
-| common-mode loops' phase margin, worst of hp, bp and lp at codes 8, 16 and 63 | at least 45 deg | 67.5 | 57.9 | 70.4 | cmfb_loop | met |
-| bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | bias_start | met |
-| replica_density at code 32 (project row) | 0.95 to 1.05 | 1.017 | 0.989 | 1.034 | margins | met |
-| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 52.1 | -44.5 | margins | stretch missed |
-| integrator excess phase (project stretch row) | within 0.35 deg | +0.09 | +0.37 | -0.16 | integrator_phase | stretch missed |
-| untrimmed f_o at code 32 | | 0.961 MHz | 0.759 MHz | 1.220 MHz | trim | |
-| f_o at codes 0 and 63 | | 0.308, 1.578 MHz | 0.228, 1.331 MHz | 0.409, 1.858 MHz | trim | |
-| model_agreement, model f_o against the filter's AC at codes 0, 32, 63 and the model's code | at most 2% | 1.17% | 1.62% | 1.01% | model | met |
-| fo_trim_model, f_o error after the model's full search, with the common mode's settling in its plant | at most 4% | 0.68% (code 34); 0.10 to 2.30% over 20 samples | 0.63% (code 45) | 2.76% (code 24) | model | met |
-| model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 0.68% | 1.23% | 2.76% | model | within 4% |
-| logic_bench, failed checks of the tuner's cocotb bench | 0 | 0 of 536 | | | logic | met |
-| done_time, reset release to done around the model | at most 100 us | 75.875 us | | | logic | met |
-| logic_reset, outputs unknown after reset | 0 | 0 | | | reset | met |
-| flow_violations, routing DRC and antenna | 0 | 0 | | | flow | met |
-| setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | slow 196.23 and 0.82 ns, fast 198.64 and 0.19 ns | | | flow | met |
+| row | limit | tt | slow_cold | slow_cold_low_rc | fast_hot | bench | status |
+|---|---|---|---|---|---|---|---|
+| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 2.23% (code 35, done at 75.9 us) | 1.99% (code 46) | 1.98% (code 25) | 2.17% (code 24) | lock at tt, trim elsewhere | met |
+| largest bp and lp common-mode error over the vote windows of the full search | | 1.5 mV | 1.5 mV | 2.0 mV | 2.9 mV | lock at tt, trim elsewhere | |
+| fo_trim, f_o error after test mode | at most 4% | 2.23% (code 35) | 1.99% (code 46) | 1.98% (code 25) | 0.37% (code 23) | trim | met |
+| q at the trimmed code | 2.4 to 3.6 | 3.07 | 2.89 | 3.24 | 3.32 | trim | met |
+| peak_gain (project row) | 0.891 to 1.122 | 1.021 | 0.959 | 1.078 | 1.105 | trim | met |
+| trim_directions (project row) | 0 | 0 | 0 | 0 | 0 | trim | met |
+| q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.96 to 3.27 | | | | ac | met |
+| hd3, 200 mVpp at f_o | at most -36 dBc | -64.0 dBc | -56.3 dBc | -58.2 dBc | -64.8 dBc | hd3 | met, stretch met |
+| noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 165.8 | 154.1 | 180.3 | 179.9 | noise | met |
+| power at 1.8 V, larger of the search average and normal operation, from the lock bench's transient | at most 1.2 mW | 0.856 mW (search), 0.786 mW (normal), 1.127 mW during step 2 at code 48 | | | | lock | met |
+| vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 77.7 | 80.1 | 75.7 | 74.6 | vsbuf_loop | met |
+| common-mode loops' phase margin, worst of hp, bp and lp at codes 8, 16 and 63 | at least 45 deg | 62.5 | 61.5 | 58.7 | 62.8 | cmfb_loop | met |
+| bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | bias_start | met |
+| cm_swing (project row), largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at codes 32 and the searched one | at most 15 mV | 1.36 | 0.86 | 1.32 | 2.11 | margins | met |
+| V_DS - V_DSAT at the current peaks of the sine and of the square wave at the searched code | | -26.8, -205.7 mV | -14.1, -106.2 mV | -26.4, -146.6 mV | -133.1, -412.4 mV | margins | |
+| replica_density at code 32 (project row) | 0.95 to 1.05 | 1.017 | 0.989 | 0.984 | 1.034 | margins | met |
+| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 54.8 | 70.2 | -44.5 | margins | stretch missed |
+| integrator excess phase (project stretch row) | within 0.35 deg | +0.08 | +0.37 | -0.03 | -0.16 | integrator_phase | stretch missed |
+| untrimmed f_o at code 32 | | 0.960 MHz | 0.758 MHz | 1.203 MHz | 1.218 MHz | trim | |
+| f_o at codes 0 and 63 | | 0.307, 1.574 MHz | 0.227, 1.330 MHz | 0.400, 1.983 MHz | 0.409, 1.854 MHz | trim | |
+| model_agreement, model f_o against the filter's AC at codes 0, 32, 63 and the model's code | at most 2% | 1.18% | 1.64% | 1.53% | 1.01% | model | met |
+| fo_trim_model, f_o error after the model's full search, with the common mode's settling in its plant | at most 4% | 0.49% (code 34); 0.03 to 2.31% over 20 samples | 0.46% (code 45) | 0.03% (code 24) | 2.58% (code 24) | model | met |
+| model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 0.49% | 1.40% | 0.03% | 2.58% | model | within 4% |
+| logic_bench, failed checks of the tuner's cocotb bench | 0 | 0 of 536 | | | | logic | met |
+| done_time, reset release to done around the model | at most 100 us | 75.875 us | | | | logic | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | | reset | met |
+| flow_violations, routing DRC and antenna | 0 | 0 | | | | flow | met |
+| setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | slow 196.23 and 0.82 ns, fast 198.64 and 0.19 ns | | | | flow | met |
 
-The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.997, 0.789 and 1.266 MHz at tt, slow_cold and fast_hot on its extracted netlist. All four planted faults are caught, three in the filter's configuration and one in the integrator's, and both runs end SIGNOFF PASS. The items that no row gates (stretch misses and the project's own open items) stand in signoff/pending, which CI prints. Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.80 to 3.07 over ten samples at slow_cold and from 3.17 to 3.66 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.180, so that item is open too. The trim bench at the seven crossings of the supply, temperature and process ranges (`make crossings`, outside CI, the same design) met the fo_trim, q, peak_gain and trim_directions rows at every one, with the largest f_o error 3.57% at ff, 105 C and 1.7 V and the largest peak gain 1.117 at ff, -40 C and 1.9 V.
+The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.995, 0.788 and 1.264 MHz at tt, slow_cold and fast_hot on its extracted netlist, and 1.255 MHz at slow_cold_low_rc in a run of that configuration alone once the corner was added to it. All four planted faults are caught, three in the filter's configuration and one in the integrator's, and both runs end SIGNOFF PASS. The items that no row gates (stretch misses and the project's own open items) stand in signoff/pending, which CI prints.
+
+At tt, slow_cold and slow_cold_low_rc the transistor search ends one code above the model's, where one code moves f_o by about 2.5%, so the errors after a search sit near 2% where the run before the amplifiers' change read 0.34% at tt. The search ends at the lock point or one code below it, and the lock point lies above 1 MHz by the square wave's harmonic bias and compression, so where the codes fall against it sets the error. At slow_cold_low_rc code 63 reaches 1.983 MHz, above the 1.9 MHz that test mode wants, so a code_in there must also stay within two groups of the answer.
+
+`make mismatch` (extracted integrators) was last run on the design before the amplifiers' change and gave Q from 2.80 to 3.07 over ten samples at slow_cold and from 3.17 to 3.66 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.180, so that item is open. The crossings of the supply, temperature and process ranges (`make crossings`) are in doc/design_notes.rst.
 
 ## Ports
 
@@ -78,7 +84,7 @@ On a fresh machine, the first command sets up the Python environment, compiles t
 
 `.ci/run` installs what is missing and calls `make test`.
 
-Three longer runs are make targets outside CI, whose results are recorded in doc/design_notes.rst once run: `make crossings` runs each block's shortest bench and the trim bench at the crossings of the supply, temperature and process ranges (benches/crossings.toml), `make mismatch` runs the ten mismatch samples of the ac bench at slow_cold and fast_hot, and `make drift` trims at slow_cold, tt and fast_hot and then measures f_o with the code frozen from -40 to 105 C and 1.7 to 1.9 V (benches/drift.toml).
+Three longer runs are make targets outside CI, whose results are recorded in doc/design_notes.rst once run: `make crossings` runs each block's shortest bench, the margins bench and the trim bench at the crossings of the supply, temperature and process ranges, fast transistors with high passives among them (benches/crossings.toml), `make mismatch` runs the ten mismatch samples of the ac bench at slow_cold and fast_hot, and `make drift` trims at slow_cold, tt and fast_hot and then measures f_o with the code frozen from -40 to 105 C and 1.7 to 1.9 V (benches/drift.toml).
 
 ## Layout of the repository
 
