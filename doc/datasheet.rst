@@ -12,7 +12,7 @@ The string carries a copy of the bias current I_B through equal segments of the 
 
 After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. A sum of zero clears it too, because near the lock point an offset at bp splits the votes of the rising and falling edges, and clearing the bit there moves the lock down against the square wave's harmonic bias. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
 
-In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. The group that code_in names must lie within two groups (eight codes) of the code that a full search reaches. At the fast corners code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
+In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. The group that code_in names must lie within two groups (eight codes) of the code that a full search reaches. At the fast corners and at slow_cold_low_rc (1.983 MHz) code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
 
 Timing
 ------
@@ -178,7 +178,7 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      -
      - 1.2
 
-Over ten fixed-seed mismatch samples at tt, Q ranges from 2.96 to 3.27, the peak gain from 0.975 to 1.042, bp and lp stay within 2.8 mV of vcm, hp within 50.2 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.4 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators, run on the design before the common-mode amplifiers' pairs were folded) give Q from 3.17 to 3.66 and a peak gain from 1.058 to 1.180, and ten at slow_cold give Q from 2.80 to 3.07 and a peak gain from 0.940 to 0.995. The search's power is the average over reset release to done in the lock bench's own transient, normal operation is the average from 3 to 11 us after the search's last clock, and step 2 (code 48 at tt) draws 1.127 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+Over ten fixed-seed mismatch samples at tt, Q ranges from 2.96 to 3.27, the peak gain from 0.975 to 1.042, bp and lp stay within 2.8 mV of vcm, hp within 50.2 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.4 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators) give Q from 3.17 to 3.70 and a peak gain from 1.048 to 1.185, and ten at slow_cold give Q from 2.78 to 3.10 and a peak gain from 0.920 to 1.000. The search's power is the average over reset release to done in the lock bench's own transient, normal operation is the average from 3 to 11 us after the search's last clock, and step 2 (code 48 at tt) draws 1.127 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
 
 The bandpass response at codes 0, 32 and 63 at tt and the output noise density at 105 C come from the same run (model and noise benches, transistor AC and .noise).
 
@@ -186,7 +186,7 @@ The bandpass response at codes 0, 32 and 63 at tt and the output noise density a
 
 .. image:: plots/noise_density.png
 
-At the seven crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V and at 105 C and 1.7 V with low passives, and sf and fs at 27 C and 1.8 V with the passives high and low), the trim bench reaches 0.34 to 3.57% from 1 MHz with Q from 2.82 to 3.34 and a peak gain from 0.931 to 1.117, and untrimmed f_o at code 32 lies between 0.697 and 1.374 MHz (``make crossings``, schematic with the integrator extracted, figures in the design notes). The largest error is at ff, 105 C and 1.7 V. At ss, 105 C and 1.7 V the lock sits four codes below code 63, whose f_o is 1.060 MHz.
+At the eight crossings of the specification's ranges (ss at 105 C and 1.7 V with high passives, ff at -40 C and 1.9 V and at 105 C and 1.7 V with low passives, ff at 105 C and 1.9 V with high passives, and sf and fs at 27 C and 1.8 V with the passives high and low), the trim bench reaches 0.52 to 3.42% from 1 MHz with Q from 2.82 to 3.32 and a peak gain from 0.931 to 1.111, untrimmed f_o at code 32 lies between 0.696 and 1.370 MHz, and bp and lp stay within 2.73 mV of vcm under the sine and the square wave (``make crossings``, schematic with the integrator extracted, figures in the design notes). The largest error is at ff, 105 C and 1.7 V. At ss, 105 C and 1.7 V the lock sits four codes below code 63, whose f_o is 1.059 MHz. The whole search itself was not run at the crossings.
 
 Tuning model
 ------------

@@ -64,7 +64,7 @@ Common-mode amplifier tails at slow_cold
    The amplifier's PMOS tails ran out of room at slow_cold, where vdd - vcm is 0.8 V against a pfet_01v8_lvt threshold near 0.68 V. Fix: wide input devices and tails in weak inversion, with the bulks on vdd.
 
 Common modes pumped at slow_cold_low_rc
-   A whole search from a supply ramp at ss, -40 C and 1.7 V with low passives (schematic, integrators extracted, run outside CI) ended at code 0, 0.402 MHz and 59.8% low, with bp and lp 140 to 320 mV from vcm in every vote, and the hd3 bench there read -11.8 dBc. A scratch copy of the margins bench's sine deck at that corner (code 24, 200 mVpp at f_o from the operating point) showed the mechanism. The bp differential amplitude did not settle at 0.10 V but kept growing, to 0.15 V at 7 us and 0.6 V at 10 us, while the amplifiers' outputs swung at twice f_o, bp_sense by about 170 mV peak to peak after 5 us. The operating point there put the amplifier's PMOS tails at 63 mV of V_SD against a vdsat of 69 mV, so each tail's current followed the lower of its pair's two gates. The pairs thereby rectified the differential swing into a common-mode signal at 2 f_o, the loop moved the triode gates of the integrator's output branches at 2 f_o, and that modulated the integrator's G at twice the signal frequency. This parametric pumping took negative damping from the swing and grew into the limit cycle of the whole search. Small signals could not show it, which is why each loop's own bench and a common-mode kick at rest were sound. With the six tail devices replaced by ideal current sources of the same 2.9 uA in a scratch copy, bp and lp stayed within 0.6 mV of vcm and the amplitude held at 0.108 V. Fix: the difference pairs are nfet_01v8_lvt with their tails to vss, where they have about 0.4 V, and each output takes a PMOS fold of twice a tail's current, so the load diodes keep their current and the loop keeps its sign. The margins bench now runs the square wave at mid-code and at the AC-searched code beside the sine and prints each node's common-mode error as ``cm_swing_mv`` (row cm_swing, 15 mV for bp and lp, every corner). At slow_cold_low_rc (``signoff sim`` of each bench, schematic, integrators extracted) it read 294.7 mV with the PMOS pairs, which missed the row, and 1.32 mV with the folded ones, with V_DS - V_DSAT at the sine's current peaks from -514.3 to -26.4 mV. The whole search there (lock bench) then ended at code 25, 1.0198 MHz and 1.98%, with bp and lp within 1.23 and 1.95 mV of vcm over the votes, and test mode (trim bench) at code 25 with Q 3.24 and a peak gain of 1.078. cmfb_loop's worst phase margin over the four corners moved from 49.8 degrees (bp at code 63, slow_cold_low_rc) to 58.7 (bp at code 16, the same corner), and bp's time constant at code 16 from 0.36 to 0.64 us to 0.45 to 0.71 us. The planted fault that lengthens the load mirror still fails cmfb_stability, at 37.7 degrees at slow_cold_low_rc. From the operating point the square wave at code 32 did not set the oscillation off with the PMOS pairs (7.7 mV at hp, 3.8 mV at bp), while the square wave at the searched code did (294.7 mV), so the bench keeps both.
+   A whole search from a supply ramp at ss, -40 C and 1.7 V with low passives (schematic, integrators extracted, run outside CI) ended at code 0, 0.402 MHz and 59.8% low, with bp and lp 140 to 320 mV from vcm in every vote, and the hd3 bench there read -11.8 dBc. A scratch copy of the margins bench's sine deck at that corner (code 24, 200 mVpp at f_o from the operating point) showed the mechanism. The bp differential amplitude did not settle at 0.10 V but kept growing, to 0.15 V at 7 us and 0.6 V at 10 us, while the amplifiers' outputs swung at twice f_o, bp_sense by about 170 mV peak to peak after 5 us. The operating point there put the amplifier's PMOS tails at 63 mV of V_SD against a vdsat of 69 mV, so each tail's current followed the lower of its pair's two gates. The pairs thereby rectified the differential swing into a common-mode signal at 2 f_o, the loop moved the triode gates of the integrator's output branches at 2 f_o, and that modulated the integrator's G at twice the signal frequency. This parametric pumping took negative damping from the swing and grew into the limit cycle of the whole search. Small signals could not show it, which is why each loop's own bench and a common-mode kick at rest were sound. With the six tail devices replaced by ideal current sources of the same 2.9 uA in a scratch copy, bp and lp stayed within 0.6 mV of vcm and the amplitude held at 0.108 V. Fix: the difference pairs are nfet_01v8_lvt with their tails to vss, where they have about 0.4 V, and each output takes a PMOS fold of twice a tail's current, so the load diodes keep their current and the loop keeps its sign. The margins bench now runs the square wave at mid-code and at the AC-searched code beside the sine and prints each node's common-mode error as ``cm_swing_mv`` (row cm_swing, 15 mV for bp and lp, every corner). At slow_cold_low_rc (``signoff sim`` of each bench, schematic, integrators extracted) it read 294.7 mV with the PMOS pairs, which missed the row, and 1.32 mV with the folded ones, with V_DS - V_DSAT at the sine's current peaks from -514.3 to -26.4 mV. The whole search there (lock bench) then ended at code 25, 1.0198 MHz and 1.98%, with bp and lp within 1.23 and 1.95 mV of vcm over the votes, and test mode (trim bench) at code 25 with Q 3.24 and a peak gain of 1.078. The fresh-clone sign-off run of the change printed the same figures at slow_cold_low_rc and an HD3 of -58.2 dBc there (hd3 bench, code 24, bp's fundamental 214 mVpp), against -11.8 dBc before. cmfb_loop's worst phase margin over the four corners moved from 49.8 degrees (bp at code 63, slow_cold_low_rc) to 58.7 (bp at code 16, the same corner), and bp's time constant at code 16 from 0.36 to 0.64 us to 0.45 to 0.71 us. The planted fault that lengthens the load mirror still fails cmfb_stability, at 37.7 degrees at slow_cold_low_rc. From the operating point the square wave at code 32 did not set the oscillation off with the PMOS pairs (7.7 mV at hp, 3.8 mV at bp), while the square wave at the searched code did (294.7 mV), so the bench keeps both.
 
 Loop-gain bench artefacts
    Breaking every common-mode loop at once, or breaking at the amplifier output and so dropping its gate load, gave wrong margins, and a phase wrap at fast_hot code 63 read as instability. Fix: one break at a time at the amplifier inputs, the gmr inputs opened together with the hp sense, and the DC phase taken out before the margin is read.
@@ -122,8 +122,11 @@ Q over mismatch samples at slow_cold and fast_hot (attempt 2)
 Q over mismatch samples at slow_cold and fast_hot (attempt 3)
    R_z became a met1 resistor (res_generic_m1, w = 0.5, 201 ohm a side at tt), whose temperature coefficient of 3.2e-3 per kelvin cancels the resistor corner at slow_cold and fast_hot (387, 402 and 404 ohm per 1496 um segment at slow_cold, tt and fast_hot). The scratch decks gave Q of 2.76, 2.88 and 3.06 and a peak gain of 0.913, 0.956 and 1.019, which attempt 1's mismatch spread carries to at most 3.49 and 1.112 at fast_hot and to 0.891 at slow_cold, the edge of the peak_gain row. At ss, 105 C and 1.7 V with high passives the resistor is 44% above its tt value, and Q fell to 2.41 with a peak gain of 0.79 at code 59, against 2.81 and 0.93 with the poly R_z. The attempt is rejected, because its flat value holds only for the pairing of the resistor corner with temperature in slow_cold and fast_hot. The same decks put the present design's peak gain at 1.125 at ff, -40 C and 1.9 V with low passives (code 20), where the trim bench's own AC later read 1.121, inside the 1.122 of the peak_gain row by 0.001 (Crossings below). Next step: a lead that follows the lock G rather than R C, such as R_z drawn as a triode device whose conductance follows the pairs' G, which would hold the lead constant at lock and leave the units' own spread of about 0.5 degree.
 
-Q over mismatch samples at slow_cold and fast_hot (present design)
+Q over mismatch samples at slow_cold and fast_hot (amplifiers' code-following load)
    ``make mismatch`` ran again on the design of the 79-minute fresh-clone run, with the amplifiers' code-following load (schematic, integrators extracted). slow_cold gave Q from 2.80 to 3.07 and a peak gain from 0.940 to 0.995. fast_hot gave Q from 3.17 to 3.66 and a peak gain from 1.058 to 1.180, where sample 4 alone lies outside both the specification's 3.6 and the peak_gain row's 1.122, and every other sample is within both. bp and lp stayed within 5.4 mV of vcm and hp within 79 mV. On the design with a fixed amplifier load fast_hot had given 3.09 to 3.78 and 1.04 to 1.21. Which of the changes since then narrowed the spread was not isolated. The case still holds for one sample in ten, so the item stays open with the next step of attempt 3.
+
+Q over mismatch samples at slow_cold and fast_hot (folded amplifiers)
+   ``make mismatch`` on the design with the folded common-mode amplifiers (schematic, integrators extracted) gave Q from 2.78 to 3.10 and a peak gain from 0.920 to 1.000 at slow_cold, and Q from 3.17 to 3.70 and a peak gain from 1.048 to 1.185 at fast_hot, where sample 4 alone again lies outside both the specification's 3.6 and the peak_gain row's 1.122. bp and lp stayed within 3.6 mV of vcm and hp within 83 mV. The fold moved the worst sample from 3.66 to 3.70 and left the spread about as it was, so it is no attempt at this item.
 
 Q and peak gain high with the drawn integrators
    With R_z at 92 ohm a side, set on the schematic, the trim bench with both integrators extracted read Q of 3.45 and a peak gain of 1.15 at fast_hot and Q of 3.21 at tt (a signoff run of this session, before the operating-point fix). Cause: the drawn unit lags 0.36 to 0.49 degrees more than its schematic, from wire capacitance on the mirror nodes, and Q and the peak gain both rise with the integrators' excess phase. Fix: R_z of 133 ohm a side (two 265 ohm segments), which gave Q of 3.07, 2.90 and 3.32 and a peak gain of 1.025, 0.963 and 1.108 at tt, slow_cold and fast_hot (.ci/run on a fresh clone).
@@ -445,6 +448,86 @@ ff_cold's peak gain of 1.121 sits 0.001 inside the 1.122 of the peak_gain row. A
 
 The same run gave a vsbuf phase margin of 74.8 to 80.2 degrees, a common-mode phase margin of 63.5 to 68.2 degrees with bp's time constant at code 16 from 0.41 (fs_low) to 0.94 us (sf_high), a bias start-up ratio of 1.000 and an integrator excess phase of -0.16 to +0.39 degrees, where sf_high still lies outside the stretch row's 0.35. ff_cold's peak gain moved from 1.121 to 1.117, and ff_hot_low's error from 3.38 to 3.57% at the same code 26.
 
+``make crossings`` ran again on the design with the folded common-mode amplifiers (schematic with the integrator extracted, three corners at a time), with the margins bench added and an eighth crossing, ff_hot_rc_high (ff, 1.9 V and 105 C with high passives), the fast end of the passives against the transistors. The slow end, ss at -40 C and 1.7 V with low passives, is now the sign-off corner slow_cold_low_rc. Every trim run met the fo_trim, q, peak_gain and trim_directions rows, and every margins run met cm_swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - f_o in MHz (error %)
+     - Q
+     - peak gain
+     - untrimmed f_o at codes 0, 32 and 63 (MHz)
+     - bp and lp common mode over the test-mode votes (mV)
+     - cm_swing (mV)
+   * - ss_hot
+     - 59 (group 56)
+     - 1.0222 (2.22)
+     - 2.82
+     - 0.931
+     - 0.238, 0.696, 1.059
+     - 3.54
+     - 2.73
+   * - ff_cold
+     - 21 (group 20)
+     - 1.0056 (0.56)
+     - 3.32
+     - 1.111
+     - 0.397, 1.370, 2.378
+     - 1.63
+     - 1.51
+   * - ff_hot_low
+     - 26 (group 24)
+     - 1.0342 (3.42)
+     - 3.28
+     - 1.093
+     - 0.402, 1.174, 1.709
+     - 2.17
+     - 1.97
+   * - ff_hot_rc_high
+     - 46 (group 44)
+     - 1.0309 (3.09)
+     - 2.89
+     - 0.961
+     - 0.232, 0.792, 1.291
+     - 1.82
+     - 1.23
+   * - sf_high
+     - 47 (group 44)
+     - 1.0228 (2.28)
+     - 2.87
+     - 0.955
+     - 0.233, 0.762, 1.288
+     - 1.50
+     - 1.00
+   * - sf_low
+     - 25 (group 24)
+     - 1.0243 (2.43)
+     - 3.23
+     - 1.078
+     - 0.410, 1.199, 1.915
+     - 1.79
+     - 1.66
+   * - fs_high
+     - 43 (group 40)
+     - 0.9948 (0.52)
+     - 2.93
+     - 0.975
+     - 0.240, 0.796, 1.331
+     - 1.23
+     - 1.18
+   * - fs_low
+     - 23 (group 20)
+     - 1.0106 (1.06)
+     - 3.31
+     - 1.104
+     - 0.422, 1.242, 1.936
+     - 1.93
+     - 1.79
+
+The same run gave a vsbuf phase margin of 74.8 to 80.1 degrees, a common-mode phase margin of 59.9 to 64.5 degrees with bp's time constant at code 16 from 0.46 (fs_low) to 0.98 us (ff_hot_rc_high), a bias start-up ratio of 1.000, a replica density of 1.007 to 1.047 and an integrator excess phase of -0.16 to +0.39 degrees, where sf_high still lies outside the stretch row's 0.35. V_DS - V_DSAT at code 32 reads -42.3 mV at ff_hot_low and -29.7 mV at ff_hot_rc_high, and at the current peaks from -8.1 (ss_hot) to -129.0 mV (ff_hot_low) under the sine and from -150.8 (sf_high) to -387.0 mV (ff_hot_low) under the square wave at the searched code. The target ended with exit status 2, because the project row lock_corners reads the trim bench's whole search, which the trim bench runs only at the sign-off corners other than tt, so that row got no value at any crossing. The whole search was therefore not run at the crossings (pending crossings_whole_search).
+
 Model
 -----
 
@@ -563,6 +646,8 @@ The fresh-clone run that made the present README's figures, the first with every
 
 
 The next fresh-clone run, of the same circuits with only documents changed, took 82 minutes: 74 for the filter's rows, 6.5 for its faults and under one for the integrator's configuration, and it printed every figure of the README's runs again. Niced scratch decks of the solver experiments below shared the machine for about its first 40 minutes. Its folders show the lock bench at slow_cold and fast_hot starting 53 minutes into the run and ending at 75, with only those two transients running for most of that time. Cause: signoff starts a project row's runs only after the runs of every locked row, and the lock bench at those corners served the project row lock_corners alone. Fix: the trim bench, which the locked fo_trim row starts at every corner in the first minutes, runs the whole search at slow_cold and fast_hot beside its test-mode searches, and lock_corners reads it there (``trim.search_fo_err_pct``). The lock bench now runs at tt only, for the locked lock_typical row. The trim bench at slow_cold with this change (``signoff sim``, beside the faults of that run) took 19 minutes and printed code 44 and 1.5712% for the whole search and a largest bp and lp common-mode error of 2.88 mV, the lock bench's figures. The fresh-clone run of this change took 78 minutes: 67 for the filter's rows, 8 for its faults and under one for the integrator's configuration, with nothing else on the machine, and it printed every figure of the run before it to the last digit. The trim bench took 27 minutes at tt and 41 at slow_cold and fast_hot, where it now holds four whole-circuit transients at once, and ended 43 minutes into the run, with the lock bench at tt. The power bench's whole-search transient at tt then became the tail: the power row starts after the noise row, 49 minutes into the run, and took 20 minutes, 11 of them nearly alone. The model's 23 runs took 4 to 14 minutes each and ended at 58 minutes. Over the last four fresh-clone runs the same work took 65 to 82 minutes, so the change gains nothing that these runs can show by itself, and the aim of 30 minutes is not met.
+
+The fresh-clone run of the folded common-mode amplifiers, the first with the fourth corner slow_cold_low_rc, without the power bench (its row reads the lock bench's transient) and with the margins bench's two square-wave transients, took 66 minutes on 8 cores and 483 CPU-minutes of user and system time (``/usr/bin/time -v`` around ``.ci/run``): 58 for the filter's rows, 6 for its faults and under one for the integrator's configuration. A niced ``make crossings`` shared its first 15 minutes until it was stopped, because the two together left under 2 GB of the machine's memory free. From the bench folders, the lock bench at tt took 39 minutes and the trim bench 29 at tt and 39 to 41 at the other three corners, where it holds the whole search beside its three test-mode transients, and all of these ran from the start. The model took 13 to 14 minutes a sample for the first six samples beside them and 6 to 8 after, and 4 to 7 minutes a corner. hd3 took 4 to 5 minutes, margins 4, the ac bench 1 to 3 a sample, the flow 2 and every other bench a minute or less. The aim of 30 minutes and the 240 CPU-minutes that a 2-core machine can give CI are not met.
 
 Solver of the long decks
    The whole-circuit transients and the model's tuning-path sweep ran on ngspice's default sparse solver. The full-search transient of the tt lock bench, rerun from the 99-minute run's folder with ``.options klu``, took 17.9 minutes of one core against about 28, with the same done time, final code and common-mode figures to every printed digit, and the model's tuning-path sweep took 5.9 against 8.2 minutes with its output within 1e-10 V (both beside other simulations of the session). The settling deck of the model agreed within 1e-10 V, while the 200 mVpp sine transient moved by 6.5 uV, a few percent of its third harmonic, so the sine decks stay on the default solver. Fix: the whole-circuit transients, the tuning-path sweep and the settling decks use KLU. The model bench on KLU then printed the same model code, fo_trim_err_pct, fo_agree_pct and forced_q_offset_worst_pct to every printed digit as the README's run at tt and in its samples 1 to 18 (``signoff sim`` of the model bench at tt, samples 19 and 20 stopped unfinished). The tuning-path sweep still starts dynamic gmin stepping at every one of its 64 codes, and neither a larger DC iteration limit (400) nor steps of 0.1 and 0.25 code avoided it.

@@ -57,7 +57,7 @@ The drawn integrator passes `signoff run signoff/integrator.toml` in the same ru
 
 At tt, slow_cold and slow_cold_low_rc the transistor search ends one code above the model's, where one code moves f_o by about 2.5%, so the errors after a search sit near 2% where the run before the amplifiers' change read 0.34% at tt. The search ends at the lock point or one code below it, and the lock point lies above 1 MHz by the square wave's harmonic bias and compression, so where the codes fall against it sets the error. At slow_cold_low_rc code 63 reaches 1.983 MHz, above the 1.9 MHz that test mode wants, so a code_in there must also stay within two groups of the answer.
 
-`make mismatch` (extracted integrators) was last run on the design before the amplifiers' change and gave Q from 2.80 to 3.07 over ten samples at slow_cold and from 3.17 to 3.66 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.180, so that item is open. The crossings of the supply, temperature and process ranges (`make crossings`) are in doc/design_notes.rst.
+Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.78 to 3.10 over ten samples at slow_cold and from 3.17 to 3.70 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.185, so that item is open. At the eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI, the same design), fast transistors with high passives among them, the trim bench met the fo_trim, q, peak_gain and trim_directions rows and the margins bench the cm_swing row at every one, with the largest f_o error 3.42% at ff, 105 C and 1.7 V, the largest peak gain 1.111 at ff, -40 C and 1.9 V and bp and lp within 2.73 mV of vcm under swing. The whole search was not run there, so lock_corners got no value and the target ended with exit status 2 (pending crossings_whole_search).
 
 ## Ports
 
