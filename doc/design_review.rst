@@ -177,7 +177,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - Step 2 of every search runs 10 us at code 48, about 1.2 mW, which the power budget omitted.
      - minor
      - The power row takes the larger of the search's average and normal operation, and the bench prints the step.
-     - power bench: ``search_mw``, ``normal_mw``, ``step2_code`` and ``step2_mw``.
+     - lock bench at tt: ``search_mw``, ``normal_mw``, ``step2_code`` and ``step2_mw`` from its own transient.
    * - 28
      - A 650 ohm segment is mostly contact head, whose spread and missing temperature coefficient move the step by +13% and -18% against R_B.
      - minor
@@ -202,7 +202,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - The search's step at code 48 reaches about 1.27 mW and the search averages about 1.0 mW.
      - minor
      - The power row is the average, and the datasheet gives the step.
-     - power bench: ``step2_mw`` beside ``search_mw`` and ``normal_mw``.
+     - lock bench at tt: ``step2_mw`` beside ``search_mw`` and ``normal_mw``.
    * - 33
      - 33 uS on 30.7 pF is a 0.93 us time constant, and the slowest case is a low visited code at ff and -40 C.
      - minor
