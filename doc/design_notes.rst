@@ -647,7 +647,7 @@ The fresh-clone run that made the present README's figures, the first with every
 
 The next fresh-clone run, of the same circuits with only documents changed, took 82 minutes: 74 for the filter's rows, 6.5 for its faults and under one for the integrator's configuration, and it printed every figure of the README's runs again. Niced scratch decks of the solver experiments below shared the machine for about its first 40 minutes. Its folders show the lock bench at slow_cold and fast_hot starting 53 minutes into the run and ending at 75, with only those two transients running for most of that time. Cause: signoff starts a project row's runs only after the runs of every locked row, and the lock bench at those corners served the project row lock_corners alone. Fix: the trim bench, which the locked fo_trim row starts at every corner in the first minutes, runs the whole search at slow_cold and fast_hot beside its test-mode searches, and lock_corners reads it there (``trim.search_fo_err_pct``). The lock bench now runs at tt only, for the locked lock_typical row. The trim bench at slow_cold with this change (``signoff sim``, beside the faults of that run) took 19 minutes and printed code 44 and 1.5712% for the whole search and a largest bp and lp common-mode error of 2.88 mV, the lock bench's figures. The fresh-clone run of this change took 78 minutes: 67 for the filter's rows, 8 for its faults and under one for the integrator's configuration, with nothing else on the machine, and it printed every figure of the run before it to the last digit. The trim bench took 27 minutes at tt and 41 at slow_cold and fast_hot, where it now holds four whole-circuit transients at once, and ended 43 minutes into the run, with the lock bench at tt. The power bench's whole-search transient at tt then became the tail: the power row starts after the noise row, 49 minutes into the run, and took 20 minutes, 11 of them nearly alone. The model's 23 runs took 4 to 14 minutes each and ended at 58 minutes. Over the last four fresh-clone runs the same work took 65 to 82 minutes, so the change gains nothing that these runs can show by itself, and the aim of 30 minutes is not met.
 
-The fresh-clone run of the folded common-mode amplifiers, the first with the fourth corner slow_cold_low_rc, without the power bench (its row reads the lock bench's transient) and with the margins bench's two square-wave transients, took 66 minutes on 8 cores and 483 CPU-minutes of user and system time (``/usr/bin/time -v`` around ``.ci/run``): 58 for the filter's rows, 6 for its faults and under one for the integrator's configuration. A niced ``make crossings`` shared its first 15 minutes until it was stopped, because the two together left under 2 GB of the machine's memory free. From the bench folders, the lock bench at tt took 39 minutes and the trim bench 29 at tt and 39 to 41 at the other three corners, where it holds the whole search beside its three test-mode transients, and all of these ran from the start. The model took 13 to 14 minutes a sample for the first six samples beside them and 6 to 8 after, and 4 to 7 minutes a corner. hd3 took 4 to 5 minutes, margins 4, the ac bench 1 to 3 a sample, the flow 2 and every other bench a minute or less. The aim of 30 minutes and the 240 CPU-minutes that a 2-core machine can give CI are not met.
+The fresh-clone run of the folded common-mode amplifiers, the first with the fourth corner slow_cold_low_rc, without the power bench (its row reads the lock bench's transient) and with the margins bench's two square-wave transients, took 66 minutes on 8 cores and 483 CPU-minutes of user and system time (``/usr/bin/time -v`` around ``.ci/run``): 58 for the filter's rows, 6 for its faults and under one for the integrator's configuration. A niced ``make crossings`` shared its first 15 minutes until it was stopped, because the two together left under 2 GB of the machine's memory free. From the bench folders, the lock bench at tt took 39 minutes and the trim bench 29 at tt and 39 to 41 at the other three corners, where it holds the whole search beside its three test-mode transients, and all of these ran from the start. The model took 13 to 14 minutes a sample for the first six samples beside them and 6 to 8 after, and 4 to 7 minutes a corner. hd3 took 4 to 5 minutes, margins 4, the ac bench 1 to 3 a sample, the flow 2 and every other bench a minute or less. A second fresh-clone run, with only documents changed and nothing else on the machine, in a folder beside the shared documents so that the lock was compared, took 68 minutes and 490 CPU-minutes and printed every figure of the first to the last digit. The aim of 30 minutes and the 240 CPU-minutes that a 2-core machine can give CI are not met.
 
 Solver of the long decks
    The whole-circuit transients and the model's tuning-path sweep ran on ngspice's default sparse solver. The full-search transient of the tt lock bench, rerun from the 99-minute run's folder with ``.options klu``, took 17.9 minutes of one core against about 28, with the same done time, final code and common-mode figures to every printed digit, and the model's tuning-path sweep took 5.9 against 8.2 minutes with its output within 1e-10 V (both beside other simulations of the session). The settling deck of the model agreed within 1e-10 V, while the 200 mVpp sine transient moved by 6.5 uV, a few percent of its third harmonic, so the sine decks stay on the default solver. Fix: the whole-circuit transients, the tuning-path sweep and the settling decks use KLU. The model bench on KLU then printed the same model code, fo_trim_err_pct, fo_agree_pct and forced_q_offset_worst_pct to every printed digit as the README's run at tt and in its samples 1 to 18 (``signoff sim`` of the model bench at tt, samples 19 and 20 stopped unfinished). The tuning-path sweep still starts dynamic gmin stepping at every one of its 64 codes, and neither a larger DC iteration limit (400) nor steps of 0.1 and 0.25 code avoided it.

@@ -20,7 +20,7 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of the commit that folded the common-mode amplifiers' input pairs (`signoff run signoff/arbitune.toml`, 66 minutes on 8 cores and 483 CPU-minutes, with a niced crossings run sharing its first 15 minutes), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom.
+Every figure below comes from `.ci/run` in a fresh clone of the commit that folded the common-mode amplifiers' input pairs (`signoff run signoff/arbitune.toml`, 66 minutes on 8 cores and 483 CPU-minutes, with a niced crossings run sharing its first 15 minutes; a second fresh-clone run of the same code with only documents changed, alone on the machine, took 68 minutes and 490 CPU-minutes and printed the same figures), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom.
 
 | row | limit | tt | slow_cold | slow_cold_low_rc | fast_hot | bench | status |
 |---|---|---|---|---|---|---|---|
