@@ -11,7 +11,8 @@ xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 * tails
 * The pairs are nmos and their tails sink to vss. A pmos pair from vdd left its tails 63 mV at
 * ss, -40 C and 1.7 V, below vdsat, so the tail current followed the lower input and the pairs
-* rectified the differential swing into a common-mode signal at twice f_o.
+* rectified the differential swing into a common-mode signal at twice f_o. Three copies of the
+* ib diodes' device give each tail 1.5 times ib, as the pmos tails had.
 xmta1 taila ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmta2 taila ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmta3 taila ib vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
