@@ -17,7 +17,7 @@ WAIT_CYCLES = 64
 SETTLE_CYCLES = 24
 DECIDE_CYCLES = 16
 NODES = search.node_nets("xchip.")
-COMMON_MODE_SAVES = tuple(net for pair in NODES.values() for net in pair) + ("vcm",)
+COMMON_MODE_SAVES = search.common_mode_saves("xchip.")
 SQUARE_WAVE_SAVES = ("xchip.xcore.filter_inp", "xchip.xcore.filter_inn", "xchip.cmp_clk",
                      "xchip.xcore.vsq_hi", "xchip.xcore.vsq_lo")
 

@@ -309,7 +309,7 @@ def swing_run(corner, name, code, fo=None, devices=()):
     else:
         start, stop = search.sine_window(fo)
     save, measures, keys = peak_control(devices, start, stop) if devices else ("save", "", [])
-    save += " " + search.common_mode_saves()
+    save += " " + " ".join(search.common_mode_saves())
     measures += "\n" + search.common_mode_swing_control(start, stop, "swing")
     if fo is None:
         deck = search.square_deck(corner, code, SQUARE_STOP_US, before=save, after=measures)

@@ -160,8 +160,9 @@ tran 5n {stop_us}u 0 10n
 """
 
 
-def common_mode_saves():
-    return " ".join(["vcm"] + [net for pair in node_nets().values() for net in pair])
+def common_mode_saves(holder=""):
+    """The node nets and vcm, which every common-mode measurement needs."""
+    return tuple(net for pair in node_nets(holder).values() for net in pair) + ("vcm",)
 
 
 def common_mode_swing_control(start, stop, label):
