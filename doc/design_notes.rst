@@ -27,6 +27,9 @@ Supply current lost in the power bench
 Datasheet plots read a fault's copy
    tools/plot_datasheet.py found two files for each curve in a full sign-off run folder and stopped. Cause: it searched the folder recursively, and every planted fault keeps a rerun of its benches under faults/. Fix: it reads only the run's own bench folders under spec/.
 
+Datasheet plots with a fourth corner
+   With slow_cold_low_rc added, tools/plot_datasheet.py's noise pattern for slow_cold also matched slow_cold_low_rc's folder, so the script would have stopped on two files. Fix: the pattern names the folder's 105 C suffix after the corner, and the corner list holds all four.
+
 OTA, integrator and filter
 --------------------------
 
