@@ -45,9 +45,9 @@ CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_hot_rc_high,sf_high,sf_low,fs_high,fs_
 CROSSING_BENCHES := vsbuf_loop cmfb_loop bias_start integrator_phase margins trim
 
 # outside CI: each block's shortest bench, the margins bench with its common-mode swings, and the
-# trim bench at the crossings of the ranges, three corners at a time, because each trim run holds
-# three whole-circuit transients of about 0.7 GB each, and seven together ran this 24 GB machine
-# out of memory
+# trim bench with its test mode and whole search at the crossings of the ranges, three corners at a
+# time (set when each trim run held three whole-circuit transients of about 0.7 GB at once and seven
+# together ran this 24 GB machine out of memory; a trim run now holds one at a time)
 crossings: setup rtl layout
 	mkdir -p build/crossings
 	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/crossings/run \

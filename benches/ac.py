@@ -25,6 +25,7 @@ def main():
     print(f"cm_error_mv = {max(abs(point['cm_bp_mv']), abs(point['cm_lp_mv'])):.3f}")
     print(f"q_unloaded = {unloaded['q']:.4f}")
     print(f"q = {loaded['q']:.4f}")
+    spice.print_cost()
     return 0
 
 

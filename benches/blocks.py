@@ -8,7 +8,8 @@ import spice
 
 CODES = range(64)
 TRANSFER_CODES = (0, 32, 63)
-NOISE_CODE = 32
+MID_CODE = 32
+NOISE_CODE = MID_CODE
 CM_SHIFTS = (-0.35, -0.25, -0.16, -0.1, -0.06, -0.03, -0.015, -0.005, 0.0, 0.005, 0.015, 0.03, 0.06, 0.1, 0.16, 0.25, 0.35)
 SWEEP = "dec 100 1e5 1e7"
 BUFFER = "sky130_fd_sc_hd__buf_2"
@@ -84,8 +85,17 @@ rbp bpp bpn 1k
 rlp lpp lpn 1k"""
 
 
-def path_deck(corner):
-    return f"""tuning path with the filter's fourteen units as its load, over the codes
+PATH_COLUMNS = ["v-sweep", "v(vs)", "v(vcm)", "step", "hp", "bp", "lp"]
+
+
+def path_deck(corner, codes):
+    """The tuning path's operating point at each of the codes, each solved from scratch."""
+    points = []
+    for code in codes:
+        points += [f"dc vcode {code} {code} 1", "let step = v(vsq_hi) - v(vsq_lo)",
+                   "let hp = v(cmhp) - v(vcm)", "let bp = v(cmbp) - v(vcm)", "let lp = v(cmlp) - v(vcm)",
+                   f"wrdata path_{code:02d}.txt v(vs) v(vcm) step hp bp lp", "destroy all"]
+    return f"""tuning path with the filter's fourteen units as its load, at codes {" ".join(map(str, codes))}
 {corner.includes()}
 {tuning_path(corner, units=14)}
 {NODE_UNITS}
@@ -93,58 +103,74 @@ def path_deck(corner):
 .control
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 63 1
-let step = v(vsq_hi) - v(vsq_lo)
-let hp = v(cmhp) - v(vcm)
-let bp = v(cmbp) - v(vcm)
-let lp = v(cmlp) - v(vcm)
-wrdata path.txt v(vs) v(vcm) step hp bp lp
+{chr(10).join(points)}
 .endc
 .end
 """
 
 
-def read_path(folder):
-    columns = ["v-sweep", "v(vs)", "v(vcm)", "step", "hp", "bp", "lp"]
-    table = measure.read_table(folder / "path.txt", columns)
-    if not np.array_equal(table["v-sweep"], np.arange(64.0)):
-        raise measure.MeasureError(f"{folder / 'path.txt'}: the sweep is not codes 0 to 63")
-    return {"vs": table["v(vs)"], "vcm": table["v(vcm)"], "step": table["step"],
-            "cm": {node: table[node] for node in ("hp", "bp", "lp")}}
+def empty_path():
+    return {"vs": np.full(64, np.nan), "vcm": np.full(64, np.nan), "step": np.full(64, np.nan),
+            "cm": {node: np.full(64, np.nan) for node in ("hp", "bp", "lp")}}
+
+
+def read_path(folder, codes, path=None):
+    """path_deck's results at the codes, added to path (NaN where a code is not simulated yet)."""
+    path = path or empty_path()
+    for code in codes:
+        table = measure.read_table(folder / f"path_{code:02d}.txt", PATH_COLUMNS)
+        if not np.array_equal(table["v-sweep"], [float(code)]):
+            raise measure.MeasureError(f"{folder / f'path_{code:02d}.txt'}: not the one point of code {code}")
+        for key, column in (("vs", "v(vs)"), ("vcm", "v(vcm)"), ("step", "step")):
+            path[key][code] = table[column][0]
+        for node in ("hp", "bp", "lp"):
+            path["cm"][node][code] = table[node][0]
+    return path
 
 
 def table_source(name, node, values):
-    points = ", ".join(f"{code},{value:.9g}" for code, value in enumerate(values))
+    """A source of values[k] at v(code) = k; a lone value is held flat."""
+    values = list(values) if len(values) > 1 else [values[0], values[0]]
+    points = ", ".join(f"{index},{value:.9g}" for index, value in enumerate(values))
     return f"b{name} {node} 0 v=pwl(v(code), {points})"
 
 
-def unit_deck(corner, path):
-    """One unit at each code's vs and vcm, outputs held at vcm, with its input common mode shifted."""
+def unit_deck(corner, path, codes, fixed=True):
+    """One unit at each of the codes' vs and vcm, outputs held at vcm, with its input common mode
+    shifted; v(code) indexes the codes. With fixed, also the DC transfer and the admittances at
+    TRANSFER_CODES and the noise at NOISE_CODE, which codes must then hold."""
+    codes = list(codes)
+    position = {code: index for index, code in enumerate(codes)}
     shifts = []
     for index, shift in enumerate(CM_SHIFTS):
-        shifts += [f"alter vshift dc={shift}", "dc vdiff -1m 1m 1m vcode 0 63 1",
+        shifts += [f"alter vshift dc={shift}", f"dc vdiff -1m 1m 1m vcode 0 {len(codes) - 1} 1",
                    "let current = (i(eoutp) - i(eoutn))/2", f"wrdata codes_{index}.txt current", "destroy all"]
-    transfers = []
-    for code in TRANSFER_CODES:
-        transfers += [f"alter vcode dc={code}", "dc vdiff -0.5 0.5 0.005",
-                      "let current = (i(eoutp) - i(eoutn))/2", f"wrdata transfer_{code}.txt current", "destroy all"]
-    admittances = []
-    for code in TRANSFER_CODES:
-        admittances += [f"alter vcode dc={code}", "op", "alter vdiff acmag=1", "alter vout acmag=0",
-                        "ac lin 1 1e6 1e6",
-                        echo(f"yin_re_{code}", "real(-(i(einp) - i(einn))/2)"),
-                        echo(f"yin_im_{code}", "imag(-(i(einp) - i(einn))/2)"),
-                        echo(f"yf_re_{code}", "real((i(eoutp) - i(eoutn))/2)"),
-                        echo(f"yf_im_{code}", "imag((i(eoutp) - i(eoutn))/2)"),
-                        "alter vdiff acmag=0", "alter vout acmag=1", "ac lin 1 1e6 1e6",
-                        echo(f"yo_re_{code}", "real(-(i(eoutp) - i(eoutn))/2)"),
-                        echo(f"yo_im_{code}", "imag(-(i(eoutp) - i(eoutn))/2)"), "destroy all"]
-    return f"""one unit at each code's vs and vcm, outputs held at vcm
+    transfers, admittances, noise = [], [], []
+    if fixed:
+        missing = [code for code in (*TRANSFER_CODES, NOISE_CODE) if code not in position]
+        if missing:
+            raise ValueError(f"the unit deck's fixed figures need codes {missing}")
+        for code in TRANSFER_CODES:
+            transfers += [f"alter vcode dc={position[code]}", "dc vdiff -0.5 0.5 0.005",
+                          "let current = (i(eoutp) - i(eoutn))/2", f"wrdata transfer_{code}.txt current", "destroy all"]
+        for code in TRANSFER_CODES:
+            admittances += [f"alter vcode dc={position[code]}", "op", "alter vdiff acmag=1", "alter vout acmag=0",
+                            "ac lin 1 1e6 1e6",
+                            echo(f"yin_re_{code}", "real(-(i(einp) - i(einn))/2)"),
+                            echo(f"yin_im_{code}", "imag(-(i(einp) - i(einn))/2)"),
+                            echo(f"yf_re_{code}", "real((i(eoutp) - i(eoutn))/2)"),
+                            echo(f"yf_im_{code}", "imag((i(eoutp) - i(eoutn))/2)"),
+                            "alter vdiff acmag=0", "alter vout acmag=1", "ac lin 1 1e6 1e6",
+                            echo(f"yo_re_{code}", "real(-(i(eoutp) - i(eoutn))/2)"),
+                            echo(f"yo_im_{code}", "imag(-(i(eoutp) - i(eoutn))/2)"), "destroy all"]
+        noise = [f"alter vcode dc={position[NOISE_CODE]}", "op", "noise v(sp, sn) vdiff lin 3 0.9e6 1.1e6",
+                 "setplot noise1", echo("noise_density", "onoise_spectrum[1]")]
+    return f"""one unit at each code's vs and vcm, outputs held at vcm, codes {" ".join(map(str, codes))}
 {corner.includes()}
 vsupply vdd 0 {{vdd}}
-vcode code 0 dc {NOISE_CODE}
-{table_source("vs", "vs", path["vs"])}
-{table_source("vcm", "vcm", path["vcm"])}
+vcode code 0 dc 0
+{table_source("vs", "vs", path["vs"][codes])}
+{table_source("vcm", "vcm", path["vcm"][codes])}
 bheld held 0 v=v(vcm)
 vshift incm vcm dc 0
 vdiff dp 0 dc 0 ac 1
@@ -164,47 +190,84 @@ set wr_vecnames
 alter vshift dc=0
 {chr(10).join(transfers)}
 {chr(10).join(admittances)}
-alter vcode dc={NOISE_CODE}
-op
-noise v(sp, sn) vdiff lin 3 0.9e6 1.1e6
-setplot noise1
-{echo("noise_density", "onoise_spectrum[1]")}
+{chr(10).join(noise)}
 .endc
 .end
 """
 
 
-def read_unit(path, figures, folder):
-    """G at every code and input common mode from DC, and the admittances at 1 MHz from AC at a few
-    codes between."""
+def read_shifts(folder, count):
+    """G of the unit at each of count codes (rows) and each input common-mode shift (columns)."""
     shifted = []
     for index in range(len(CM_SHIFTS)):
         table = measure.read_table(folder / f"codes_{index}.txt", ["v-sweep", "current"])
-        if len(table["current"]) != 3 * len(CODES):
-            raise measure.MeasureError(f"codes_{index}.txt: {len(table['current'])} points, expected {3 * len(CODES)}")
-        sweep = table["v-sweep"].reshape(len(CODES), 3)
-        current = table["current"].reshape(len(CODES), 3)
+        if len(table["current"]) != 3 * count:
+            raise measure.MeasureError(f"codes_{index}.txt: {len(table['current'])} points, expected {3 * count}")
+        sweep = table["v-sweep"].reshape(count, 3)
+        current = table["current"].reshape(count, 3)
         shifted.append((current[:, 2] - current[:, 0]) / (sweep[:, 2] - sweep[:, 0]))
     shifted = np.array(shifted).T
     if not np.all(shifted > 0):
         raise spice.SimulationError("a unit's transconductance is not positive at every code")
-    conductance = shifted[:, CM_SHIFTS.index(0.0)]
+    return shifted
 
+
+def read_fixed(figures, folder):
+    """The admittances at 1 MHz at TRANSFER_CODES, interpolated over every code, the DC transfers
+    there and the noise density."""
     def admittance(name):
         values = [complex(*spice.need(figures, f"{name}_re_{code}", f"{name}_im_{code}")) for code in TRANSFER_CODES]
         return np.interp(CODES, TRANSFER_CODES, np.real(values)) + 1j * np.interp(CODES, TRANSFER_CODES, np.imag(values))
 
-    forward = admittance("yf")
     (density,) = spice.need(figures, "noise_density")
-    unit = {"vs": path["vs"], "vcm": path["vcm"], "step": path["step"], "noise_density": density,
-            # the AC lag at 1 MHz between the DC points
-            "yf": conductance * forward / forward.real,
-            "yo": admittance("yo"), "yin": admittance("yin"), "transfer": {},
-            "cm_shifts": np.array(CM_SHIFTS), "g_by_cm": shifted, "cm": path["cm"]}
+    fixed = {"forward": admittance("yf"), "yo": admittance("yo"), "yin": admittance("yin"),
+             "noise_density": density, "transfer": {}}
     for code in TRANSFER_CODES:
         transfer = measure.read_table(folder / f"transfer_{code}.txt", ["v-sweep", "current"])
-        unit["transfer"][code] = (transfer["v-sweep"], transfer["current"])
-    return unit
+        fixed["transfer"][code] = (transfer["v-sweep"], transfer["current"])
+    return fixed
+
+
+class Tuning:
+    """The tuning path and one unit at the codes simulated so far; every other code is NaN."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.codes = []
+        self.path = empty_path()
+        self.g_by_cm = np.full((64, len(CM_SHIFTS)), np.nan)
+        self.fixed = None
+        self.rounds = 0
+
+    def add(self, codes):
+        """Simulate the codes not simulated yet; the first call must hold the fixed codes."""
+        new = sorted(set(codes) - set(self.codes))
+        if not new:
+            return
+        if new[0] < 0 or new[-1] > 63:
+            raise ValueError(f"codes {new} outside 0 to 63")
+        self.rounds += 1
+        first = self.fixed is None
+        _, folder = spice.run(self.corner, f"path_{self.rounds}", path_deck(self.corner, new))
+        read_path(folder, new, self.path)
+        figures, folder = spice.run(self.corner, f"unit_{self.rounds}", unit_deck(self.corner, self.path, new, first))
+        self.g_by_cm[new] = read_shifts(folder, len(new))
+        if first:
+            self.fixed = read_fixed(figures, folder)
+        self.codes = sorted(self.codes + new)
+
+    def unit(self):
+        """The unit's figures as the model takes them, with G from DC and the AC lag at 1 MHz
+        between the fixed codes."""
+        if self.fixed is None:
+            raise ValueError("no code simulated yet")
+        conductance = self.g_by_cm[:, CM_SHIFTS.index(0.0)]
+        forward = self.fixed["forward"]
+        return {"vs": self.path["vs"], "vcm": self.path["vcm"], "step": self.path["step"],
+                "noise_density": self.fixed["noise_density"],
+                "yf": conductance * forward / forward.real, "yo": self.fixed["yo"], "yin": self.fixed["yin"],
+                "transfer": self.fixed["transfer"], "cm_shifts": np.array(CM_SHIFTS), "g_by_cm": self.g_by_cm,
+                "cm": self.path["cm"]}
 
 
 # one integrator with the filter's loads
@@ -239,6 +302,7 @@ xcmp cp cn clk cmp ib_cmp vdd 0 comparator
 xloads hpp hpn bpp bpn lpp lpn bp_sense lp_sense vs 0 filter_loads
 vbps bp_sense 0 0.5
 vlps lp_sense 0 0.5
+{spice.KLU}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -283,50 +347,85 @@ RAMP_MV = 6.0
 CLOCK_NS = 250.0
 
 
-def comparator_deck(corner, code=32):
-    vdd = corner.vdd
-    ramp = (f"pwl(0 {RAMP_MV}m 2u {RAMP_MV}m 2.001u {-RAMP_MV}m 4u {-RAMP_MV}m "
-            f"20u {RAMP_MV}m 36u {-RAMP_MV}m)")
-    quarter = CLOCK_NS
-    return f"""square wave into one unit, and the comparator on a slow ramp
-{corner.includes(kit_cells=[BUFFER])}
-{tuning_path(corner, code, units=14)}
-vsq_in sq_in 0 pulse(0 {vdd} {quarter}n 0.1n 0.1n {2 * quarter - 0.1}n {4 * quarter}n)
+DRIVE_STOP_US = 6.0
+
+
+def clock_sources(corner):
+    """sq, cmp_clk and tune through kit buffers as the tuner drives them: cmp_clk at 2 MHz and sq at
+    1 MHz, both from 250 ns."""
+    vdd, quarter = corner.vdd, CLOCK_NS
+    return f"""vsq_in sq_in 0 pulse(0 {vdd} {quarter}n 0.1n 0.1n {2 * quarter - 0.1}n {4 * quarter}n)
 vclk_in clk_in 0 pulse(0 {vdd} {quarter}n 0.1n 0.1n {quarter - 0.1}n {2 * quarter}n)
 vtune_in tune_in 0 {vdd}
 xbsq sq_in 0 0 vdd vdd sq {BUFFER}
 xbclk clk_in 0 0 vdd vdd cmp_clk {BUFFER}
-xbtune tune_in 0 0 vdd vdd tune {BUFFER}
+xbtune tune_in 0 0 vdd vdd tune {BUFFER}"""
+
+
+def comparator_deck(corner, vcm):
+    """The comparator on a slow ramp about vcm (the tuning path's, at mid-code), its current from the
+    reference, whose other copies sink to ground."""
+    ramp = (f"pwl(0 {RAMP_MV}m 2u {RAMP_MV}m 2.001u {-RAMP_MV}m 4u {-RAMP_MV}m "
+            f"20u {RAMP_MV}m 36u {-RAMP_MV}m)")
+    return f"""the comparator on a slow ramp
+{corner.includes(kit_cells=[BUFFER])}
+vsupply vdd 0 {{vdd}}
+xbias 0 0 0 0 0 0 ib_cmp vdd 0 bias
+{clock_sources(corner)}
+vramp ramp 0 {ramp}
+bcp cp 0 v={vcm:.9g} + v(ramp)/2
+bcn cn 0 v={vcm:.9g} - v(ramp)/2
+xcmp cp cn cmp_clk cmp ib_cmp vdd 0 comparator
+{spice.KLU}
+.control
+set wr_singlescale
+set wr_vecnames
+save cmp cmp_clk ramp
+tran 1n 36u 0 5n
+wrdata comparator.txt v(cmp) v(cmp_clk) v(ramp)
+.endc
+.end
+"""
+
+
+def drive_deck(corner, code=32):
+    """The square wave through inmux into one unit on the tuning path, with the comparator clocked on
+    cmp_clk as in the tuner, its inputs held apart by the ramp's first level."""
+    return f"""square wave into one unit
+{corner.includes(kit_cells=[BUFFER])}
+{tuning_path(corner, code, units=14)}
+{clock_sources(corner)}
 rinp inp vcm 1k
 rinn inn vcm 1k
 xinmux inp inn vsq_hi vsq_lo tune sq gatep gaten vdd 0 inmux
 xunit gatep gaten outp outn vs vcm vdd 0 ota
 voutp outp held 0
 voutn outn held 0
-vramp ramp 0 {ramp}
-bcp cp 0 v=v(vcm) + v(ramp)/2
-bcn cn 0 v=v(vcm) - v(ramp)/2
+bcp cp 0 v=v(vcm) + {RAMP_MV / 2}m
+bcn cn 0 v=v(vcm) - {RAMP_MV / 2}m
 xcmp cp cn cmp_clk cmp ib_cmp vdd 0 comparator
+{spice.KLU}
 .control
 set wr_singlescale
 set wr_vecnames
-save cmp cmp_clk ramp gatep gaten
-tran 1n 36u 0 5n
+save cmp_clk gatep gaten
+tran 1n {DRIVE_STOP_US}u 0 5n
 let gate = v(gatep) - v(gaten)
-wrdata comparator.txt v(cmp) v(cmp_clk) v(ramp) gate
+wrdata drive.txt v(cmp_clk) gate
 .endc
 .end
 """
 
 
-def read_comparator(corner, folder):
-    table = measure.read_table(folder / "comparator.txt", ["time", "v(cmp)", "v(cmp_clk)", "v(ramp)", "gate"])
-    return comparator_figures(table["time"], table["v(cmp)"], table["v(cmp_clk)"], table["v(ramp)"],
-                              table["gate"], corner.vdd)
+def read_comparator(corner, folder, drive_folder):
+    table = measure.read_table(folder / "comparator.txt", ["time", "v(cmp)", "v(cmp_clk)", "v(ramp)"])
+    drive = measure.read_table(drive_folder / "drive.txt", ["time", "v(cmp_clk)", "gate"])
+    return {**comparator_figures(table["time"], table["v(cmp)"], table["v(cmp_clk)"], table["v(ramp)"], corner.vdd),
+            **drive_figures(drive["time"], drive["v(cmp_clk)"], drive["gate"], corner.vdd)}
 
 
-def comparator_figures(time, out, clock, ramp, gate, vdd):
-    """Offset from the ramp's two flips, clock-to-output delay, and the square wave's delay at the gates."""
+def comparator_figures(time, out, clock, ramp, vdd):
+    """Offset from the ramp's two flips, and the clock-to-output delay."""
     edges = measure.rising_edges(time, clock, vdd / 2)
     if len(edges) < 40:
         raise measure.MeasureError(f"{len(edges)} comparator clock edges, expected 70")
@@ -357,7 +456,13 @@ def comparator_figures(time, out, clock, ramp, gate, vdd):
                 delays.append(later[0] - edge)
     if not delays:
         raise measure.MeasureError("no output transition to time")
+    return {"offset_v": offset, "hysteresis_v": up - down, "delay_s": float(np.mean(delays))}
 
+
+def drive_figures(time, clock, gate, vdd):
+    """The square wave's delay at the gates behind cmp_clk, from its fundamental over three periods
+    after the first rising edge past 2 us, and its step."""
+    edges = measure.rising_edges(time, clock, vdd / 2)
     period = 4 * CLOCK_NS * 1e-9
     start = next((edge for edge in edges if edge > 2 * period and np.mean(
         gate[(time > edge + 0.05 * period) & (time < edge + 0.45 * period)]) > 0), None)
@@ -365,8 +470,7 @@ def comparator_figures(time, out, clock, ramp, gate, vdd):
         raise measure.MeasureError("no rising square-wave edge at the gates")
     drive_delay = measure.fundamental_delay(time, gate, start, 1 / period, 3)
     step = float(np.percentile(gate, 95) - np.percentile(gate, 5)) / 2
-    return {"offset_v": offset, "hysteresis_v": up - down, "delay_s": float(np.mean(delays)),
-            "drive_delay_s": drive_delay, "gate_step_v": step}
+    return {"drive_delay_s": drive_delay, "gate_step_v": step}
 
 
 # node common modes over the search's code steps

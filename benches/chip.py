@@ -51,6 +51,7 @@ cloadn bpn 0 0.5p
 xchip inp inn bpp bpn vcm clk rst_n test_en ci5 ci4 ci3 ci2 ci1 ci0 c5 c4 c3 c2 c1 c0 done vdd 0 arbitune
 {spice.KLU}
 .control
+{spice.TRTOL}
 save {" ".join(("done",) + tuple(f"c{bit}" for bit in range(6)) + tuple(saves))}
 tran 5n {stop_us}u 0 10n uic
 meas tran done_at when v(done)={vdd / 2} rise=1
@@ -61,7 +62,11 @@ meas tran done_at when v(done)={vdd / 2} rise=1
 """
 
 
-def run_search(corner, name, test_code=None, margin_us=8.0, extra_control="", saves=()):
+# the code bits are read this long after the search's last clock
+MARGIN_US = 2.0
+
+
+def run_search(corner, name, test_code=None, margin_us=MARGIN_US, extra_control="", saves=()):
     """Run a search to done and return (code, done time after reset release in us, figures)."""
     # without the compiled tuner d_cosim waits for its simulator with no error until the time-out
     if not TUNER.is_file():
@@ -70,13 +75,30 @@ def run_search(corner, name, test_code=None, margin_us=8.0, extra_control="", sa
     stop_us = RELEASE_US + cycles * CLK_PERIOD_NS * 1e-3 + margin_us
     deck = chip_bench(corner, stop_us, test_code, extra_control, saves=saves)
     figures, _ = spice.run(corner, name, deck)
-    bits = spice.need(figures, *(f"code{bit}" for bit in range(6)))
     (done_at,) = spice.need(figures, "done_at")
+    return logic_code(corner, figures, "code{bit}"), done_at * 1e6 - RELEASE_US, figures
+
+
+def logic_code(corner, figures, pattern):
+    """The code from the six bit levels printed under pattern, each of which must be a logic level."""
+    bits = spice.need(figures, *(pattern.format(bit=bit) for bit in range(6)))
     for bit, level in enumerate(bits):
         if 0.2 * corner.vdd < level < 0.8 * corner.vdd:
-            raise spice.SimulationError(f"code bit {bit} sits at {level:.3f} V, not a logic level")
-    code = sum(1 << bit for bit, level in enumerate(bits) if level > corner.vdd / 2)
-    return code, done_at * 1e6 - RELEASE_US, figures
+            raise spice.SimulationError(f"{pattern.format(bit=bit)} sits at {level:.3f} V, not a logic level")
+    return sum(1 << bit for bit, level in enumerate(bits) if level > corner.vdd / 2)
+
+
+def trial_control(steps=6):
+    """meas lines for the code bits in the middle of each step's votes, the code that step tries."""
+    lines = []
+    for step, (start, end) in enumerate(vote_windows(steps)):
+        middle = RELEASE_US + (start + end) / 2
+        lines += [f"meas tran trial{step}_c{bit} find v(c{bit}) at={middle:.4f}u" for bit in range(6)]
+    return "\n".join(lines)
+
+
+def trial_codes(corner, figures, steps=6):
+    return [logic_code(corner, figures, f"trial{step}_c{{bit}}") for step in range(steps)]
 
 
 def vote_windows(steps):
@@ -138,14 +160,15 @@ def power_figures(corner, figures):
 
 
 def whole_search(corner, name, power=False):
-    """The full search from the supply ramp, its bp and lp common-mode errors, and AC at the code reached.
+    """The full search from the supply ramp, its bp and lp common-mode errors, AC at the code reached,
+    and each of its six decisions against AC at the code that the step tried.
 
     With power, the transient runs on past done for normal operation and the supply power is returned too.
     """
     steps = 6
-    control = common_mode_control(steps)
+    control = common_mode_control(steps) + "\n" + trial_control(steps)
     saves = COMMON_MODE_SAVES
-    margin_us = 8.0
+    margin_us = MARGIN_US
     if power:
         control += "\n" + power_control()
         saves += ("vsupply#branch",)
@@ -153,9 +176,31 @@ def whole_search(corner, name, power=False):
     code, done_us, figures = run_search(corner, f"{name}_tran", margin_us=margin_us, extra_control=control,
                                         saves=saves)
     result = search.bandpass_at(corner, code, f"{name}_ac")
+    decisions = measure.search_decisions(trial_codes(corner, figures, steps), code)
+    fo_by_code = {code: result["fo_hz"]}
+    for trial, _ in decisions:
+        if trial not in fo_by_code:
+            fo_by_code[trial] = search.bandpass_at(corner, trial, f"{name}_ac_{trial:02d}")["fo_hz"]
+    failures, judged = measure.decision_failures(decisions, fo_by_code)
     if power:
         result.update(power_figures(corner, figures))
-    return {"code": code, "done_us": done_us, "errors": common_mode_errors(figures, steps), **result}
+    return {"code": code, "done_us": done_us, "errors": common_mode_errors(figures, steps), "decisions": decisions,
+            "trial_fo_hz": fo_by_code, "direction_failures": failures, "directions_judged": judged, **result}
+
+def print_whole_search(result, prefix=""):
+    """The whole search's figures: code, done time, f_o, the common-mode errors and each step."""
+    print(f"{prefix}code = {result['code']}")
+    print(f"{prefix}done_us = {result['done_us']:.3f}")
+    print(f"{prefix}fo_mhz = {result['fo_hz'] / 1e6:.5f}")
+    for node, error in result["errors"].items():
+        print(f"{prefix}cm_{node}_mv = {error:.2f}")
+    print(f"{prefix}cm_error_mv = {max(result['errors']['bp'], result['errors']['lp']):.2f}")
+    for step, (trial, kept) in enumerate(result["decisions"], start=1):
+        print(f"{prefix}step{step}_code = {trial}")
+        print(f"{prefix}step{step}_fo_mhz = {result['trial_fo_hz'][trial] / 1e6:.5f}")
+        print(f"{prefix}step{step}_kept = {int(kept)}")
+    print(f"{prefix}directions_judged = {result['directions_judged']}")
+
 
 SQUARE_WAVE_CONTROL = """let sq_gate = v(xchip.xcore.filter_inp) - v(xchip.xcore.filter_inn)
 let clock = v(xchip.cmp_clk)

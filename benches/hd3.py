@@ -23,6 +23,7 @@ wrdata sine.txt response""")
     print(f"fo_mhz = {fo / 1e6:.5f}")
     print(f"bp_fundamental_mvpp = {2e3 * amplitude[1]:.2f}")
     print(f"hd3_dbc = {measure.hd3_dbc(table['time'], table['response'], fo, search.SINE_MEASURE_PERIODS):.2f}")
+    spice.print_cost()
     return 0
 
 

@@ -289,7 +289,7 @@ def dc_point(corner, code, devices):
         if FINGER not in models:
             raise MarginError(f"no input finger {FINGER}")
         extra = f"print {vector(*REPLICA, 'id')} {vector(FINGER, models[FINGER], 'id')}\n"
-    deck = search.core_bench(corner, code) + "\n.control\nop\n" + print_lines(devices) + "\n" + extra + ".endc\n.end\n"
+    deck = search.core_bench(corner, code, extra=spice.KLU) + "\n.control\nop\n" + print_lines(devices) + "\n" + extra + ".endc\n.end\n"
     name = f"op_{code:02d}"
     _, folder = spice.run(corner, name, deck)
     return parse_devices((folder / f"{name}.log").read_text())
@@ -311,10 +311,11 @@ def swing_run(corner, name, code, fo=None, devices=()):
     save, measures, keys = peak_control(devices, start, stop) if devices else ("save", "", [])
     save += " " + " ".join(search.common_mode_saves())
     measures += "\n" + search.common_mode_swing_control(start, stop, "swing")
+    # KLU: the margins and swings are read to 0.1 and 0.01 mV, far above the few uV that it moves a sine
     if fo is None:
-        deck = search.square_deck(corner, code, SQUARE_STOP_US, before=save, after=measures)
+        deck = search.square_deck(corner, code, SQUARE_STOP_US, before=save, after=measures, extra=spice.KLU)
     else:
-        deck = search.sine_deck(corner, code, fo, before=save, after=measures)
+        deck = search.sine_deck(corner, code, fo, before=save, after=measures, extra=spice.KLU)
     figures, _ = spice.run(corner, name, deck)
     peaks = peak_results(figures, devices, keys) if devices else None
     return search.common_mode_swings(figures, "swing"), peaks
@@ -364,9 +365,9 @@ def main():
     devices, labels = probed(netlist)
     saturated, triodes = split(devices)
 
-    # the dc points and the square wave at mid-code share one thread, so no more than two ngspice
-    # runs start at once
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # within the bench's share of the cores, the longest runs (the searched code's sine and square
+    # wave) first
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.share()) as pool:
         swing = pool.submit(swing_point, corner, devices)
         points = {code: pool.submit(dc_point, corner, code, devices) for code in CODES}
         mid = pool.submit(swing_run, corner, f"square_{MID_CODE}", MID_CODE)
@@ -387,6 +388,7 @@ def main():
     report_swing("square", square_errors)
     report_swing(f"square{MID_CODE}", mid_errors)
     print(f"cm_swing_mv = {held_swing(sine_errors, square_errors, mid_errors):.2f}")
+    spice.print_cost()
     return 0
 
 

@@ -154,23 +154,38 @@ def worst(values, sense):
     raise MeasureError(f"unknown sense {sense}")
 
 
-def direction_failures(group, below=None, above=None):
-    """Checks of test mode started from the groups next to the trimmed one.
+def search_decisions(trials, final):
+    """(trial code, bit kept) for each step of a full search, from the code held in each step's votes
+    and the code at the end; codes that are not the tuner's binary search from 32 are refused."""
+    if len(trials) != 6:
+        raise MeasureError(f"{len(trials)} trial codes, not six")
+    decisions, expected = [], 32
+    for step, trial in enumerate(trials):
+        bit = 32 >> step
+        if trial != expected:
+            raise MeasureError(f"step {step + 1} held code {trial}, where the search must try {expected}")
+        after = trials[step + 1] if step < 5 else final
+        kept = bool(after & bit)
+        if after & ~(bit - 1) != (trial if kept else trial & ~bit):
+            raise MeasureError(f"step {step + 1} from code {trial} went on to {after}")
+        decisions.append((trial, kept))
+        expected = (trial if kept else trial & ~bit) | bit >> 1
+    return decisions
 
-    A comparator that never decides keeps every bit, so the group below must end
-    at its top code and the group above must clear bit 1 (its bit 0 trial may sit
-    inside the harmonic bias of the lock point).
-    """
-    if group % 4:
-        raise MeasureError(f"group code {group} is not a multiple of 4")
-    failures = 0
-    if below is not None:
-        failures += below != group - 1
-    if above is not None:
-        if above >> 2 != (group + 4) >> 2:
-            raise MeasureError(f"test mode from {group + 4} left its group (ended at {above})")
-        failures += bool(above & 2)
-    return failures
+
+def decision_failures(decisions, fo_by_code, band_pct=4.0):
+    """(failures, judged) over the decisions whose trial code has f_o more than band_pct from 1 MHz,
+    where the bit must be kept below 1 MHz and cleared above it; closer decisions lie within the
+    lock's own biases and are not judged."""
+    failures = judged = 0
+    for trial, kept in decisions:
+        error = (fo_by_code.get(trial, math.nan) / 1e6 - 1) * 100
+        if not math.isfinite(error):
+            raise MeasureError(f"no f_o at trial code {trial}")
+        if abs(error) > band_pct:
+            judged += 1
+            failures += kept != (error < 0)
+    return failures, judged
 
 
 def rising_edges(time, value, level):

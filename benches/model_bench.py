@@ -1,4 +1,6 @@
-"""The model from its block benches, its full search, and the whole filter's AC on transistors beside it."""
+"""The model from its block benches, its full search, and the whole filter's AC on transistors beside it.
+
+The tuning path is simulated only at the codes that the searches visit."""
 
 import concurrent.futures
 import os
@@ -14,47 +16,96 @@ import measure  # noqa: E402
 import search  # noqa: E402
 import spice  # noqa: E402
 from model.build import Blocks  # noqa: E402
+from model.plant import CodeNeeded, UnsolvedCode  # noqa: E402
 from model.search import search as run_search  # noqa: E402
 
-FIXED_CODES = (0, 32, 63)
+FIXED_CODES = blocks.TRANSFER_CODES
 # 3 sigma of integrator 2's offset (4.3 mV over the ac bench's ten samples at tt) and the comparator's
 # (0.89 mV by its sizing), together
 OFFSET_3SIGMA_V = 3 * (4.3e-3 ** 2 + 0.89e-3 ** 2) ** 0.5
+FORCED = [(q, offset) for q in (2.4, 3.6) for offset in (-OFFSET_3SIGMA_V, OFFSET_3SIGMA_V)]
+STEP_SCALES = (0.5, 1.5)
 
 
-def tuning(corner):
-    _, folder = spice.run(corner, "path", blocks.path_deck(corner))
-    path = blocks.read_path(folder)
-    return blocks.read_unit(path, *spice.run(corner, "unit", blocks.unit_deck(corner, path)))
-
-
-def simulate_blocks(corner):
-    decks = {"integrator": blocks.integrator_deck(corner), "comparator": blocks.comparator_deck(corner)}
-    decks.update({f"settle_{name}": blocks.settle_deck(corner, name) for name in blocks.SETTLE_DECKS})
-    # three at a time, because a model run may share the machine with seven others and each deck holds about 0.6 GB
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        unit = pool.submit(tuning, corner)
+def simulate_blocks(corner, vcm):
+    """The benches that no code choice bears on, one deck at a time within the bench's share, the
+    longest first; vcm is the tuning path's at mid-code, for the comparator's inputs."""
+    decks = {f"settle_{name}": blocks.settle_deck(corner, name) for name in blocks.SETTLE_DECKS}
+    decks.update({"drive": blocks.drive_deck(corner), "comparator": blocks.comparator_deck(corner, vcm),
+                  "integrator": blocks.integrator_deck(corner)})
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.share()) as pool:
         runs = {name: pool.submit(spice.run, corner, name, deck) for name, deck in decks.items()}
         results = {name: run.result() for name, run in runs.items()}
-        unit = unit.result()
     settle = {}
     for name in blocks.SETTLE_DECKS:
         settle.update(blocks.read_settle(results[f"settle_{name}"][1], name))
-    return Blocks(unit=unit,
-                  integrator=blocks.read_integrator(*results["integrator"]),
-                  comparator=blocks.read_comparator(corner, results["comparator"][1]),
-                  load_f=search.LOAD_F, temp_c=corner.temp, settle=settle)
+    return {"integrator": blocks.read_integrator(*results["integrator"]),
+            "comparator": blocks.read_comparator(corner, results["comparator"][1], results["drive"][1]),
+            "settle": settle}
+
+
+def test_starts(code):
+    """Test mode from the answer's group and from the groups on either side of it."""
+    group = code & ~3
+    return [start for start in (group - 4, group, group + 4) if 0 <= start <= 63]
+
+
+def searches(part, table, settling):
+    """Every search of the bench against the plant as simulated so far, and the codes it still needs:
+    a visit to a code not simulated yet stops that search, and the end codes are needed too."""
+    found, needed = {}, set()
+
+    def attempt(key, plant, **options):
+        try:
+            found[key] = run_search(plant, **options)
+        except CodeNeeded as error:
+            needed.add(error.code)
+        except UnsolvedCode:
+            # a test-mode start whose group the model cannot solve is left out; any other search fails
+            if key[0] != "test":
+                raise
+
+    attempt("unsettled", part.plant(table))
+    attempt("settled", part.plant(table, settling=settling))
+    for scale in STEP_SCALES:
+        attempt(("step", scale), part.plant(table, step_scale=scale, settling=settling))
+    for q, offset in FORCED:
+        attempt(("forced", q, offset), part.plant(table, q=q, offset_v=offset, settling=settling))
+    if "settled" in found:
+        for start in test_starts(found["settled"].code):
+            attempt(("test", start), part.plant(table, settling=settling), test_en=True, code_in=start)
+    needed |= {result.code for result in found.values() if not part.simulated[result.code]}
+    return found, needed
+
+
+def tune(corner):
+    """Simulate the tuning path at the fixed codes and the blocks, then the path at every code that a
+    search visits, round by round until no search needs another; at most one round a code."""
+    tuning = blocks.Tuning(corner)
+    tuning.add(FIXED_CODES)
+    others = simulate_blocks(corner, tuning.path["vcm"][blocks.MID_CODE])
+    needed = set()
+    for _ in range(64):
+        tuning.add(needed)
+        part = Blocks(unit=tuning.unit(), load_f=search.LOAD_F, temp_c=corner.temp, **others)
+        table = part.codes(measure)
+        settling = part.settling(table, measure)
+        found, needed = searches(part, table, settling)
+        if not needed:
+            return tuning, part, table, settling, found
+    raise spice.SimulationError("the searches still asked for codes after 64 rounds")
 
 
 def transistor_fo(corner, codes):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.share()) as pool:
         runs = {code: pool.submit(search.bandpass_at, corner, code, f"filter_{code:02d}") for code in codes}
         return {code: run.result()["fo_hz"] for code, run in runs.items()}
 
 
-def write_table(corner, table):
+def write_table(corner, table, codes):
+    """f_o, Q and gain at the simulated codes; an unsolved code reads nan."""
     rows = ["code fo_hz q gain"] + [f"{code} {table['fo_hz'][code]:.6g} {table['q'][code]:.5g} {table['gain'][code]:.5g}"
-                                    for code in range(64)]
+                                    for code in codes]
     (corner.folder / "model_codes.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -74,38 +125,35 @@ def agreement_pct(model_fo, transistor):
     return max(abs(model_fo[code] / fo - 1) * 100 for code, fo in transistor.items() if np.isfinite(model_fo[code]))
 
 
+def inversions(fo_hz, codes):
+    """Steps between consecutive simulated codes where the model's f_o does not rise."""
+    values = [fo_hz[code] for code in codes if np.isfinite(fo_hz[code])]
+    return int(np.count_nonzero(np.diff(values) <= 0))
+
+
 def main():
     corner = spice.Corner()
-    part = simulate_blocks(corner)
-    table = part.codes(measure)
+    tuning, part, table, settling, found = tune(corner)
+    codes = tuning.codes
     # a sample's node common modes can run far from vcm at the lowest codes, where f_o may then fall
-    inversions = int(np.count_nonzero(np.diff(table["fo_hz"]) <= 0))
-    unsolved = [c for c in range(64) if not np.isfinite(table["fo_hz"][c])]
+    unsolved = [c for c in codes if not np.isfinite(table["fo_hz"][c])]
 
-    write_table(corner, table)
-    settling = part.settling(table, measure)
+    write_table(corner, table, codes)
     write_steps(corner, part.settle)
-    unsettled = run_search(part.plant(table))
-    found = run_search(part.plant(table, settling=settling))
-    code = found.code
+    unsettled, code = found["unsettled"], found["settled"].code
     # a mismatch sample's core can find no operating point at the lowest codes, so a sample compares
     # the model with the filter at the model's own code only
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     transistor = transistor_fo(corner, [code] if sample else sorted(set(FIXED_CODES) | {code}))
 
-    # test mode from every code_in, and the lock's sensitivity to the square-wave step
-    solved_groups = [start for start in range(64) if all(c not in unsolved for c in range(start & ~3, (start | 3) + 1))]
-    test_codes = {start: run_search(part.plant(table, settling=settling), test_en=True, code_in=start).code
-                  for start in solved_groups}
-    group = [c for start, c in test_codes.items() if start >> 2 == code >> 2]
-    test_error = max(measure.fo_error_pct(table["fo_hz"][c]) for c in group)
-    # from a group below the answer test mode must end at its top, and from one above at its bottom
+    # test mode from the answer's group and its neighbours: from the group below it must end at
+    # that group's top, and from the one above at its bottom
+    test_codes = {start: found[("test", start)].code for start in test_starts(code) if ("test", start) in found}
+    test_error = measure.fo_error_pct(table["fo_hz"][test_codes[code & ~3]])
     wrong_way = sum(1 for start, c in test_codes.items()
                     if (start >> 2 < code >> 2 and c != start | 3) or (start >> 2 > code >> 2 and c != start & ~3))
-    steps = {scale: run_search(part.plant(table, step_scale=scale, settling=settling)).code for scale in (0.5, 1.5)}
-    forced = [run_search(part.plant(table, q=q, offset_v=offset, settling=settling)).code
-              for q in (2.4, 3.6) for offset in (-OFFSET_3SIGMA_V, OFFSET_3SIGMA_V)]
-    forced_error = max(measure.fo_error_pct(table["fo_hz"][c]) for c in forced)
+    steps = {scale: found[("step", scale)].code for scale in STEP_SCALES}
+    forced_error = max(measure.fo_error_pct(table["fo_hz"][found[("forced", q, offset)].code]) for q, offset in FORCED)
 
     print(f"unit_g_us = {1e6 * part.unit['yf'][32].real:.3f}")
     print(f"unit_lag_deg = {np.degrees(np.angle(part.unit['yf'][32])):.3f}")
@@ -123,7 +171,9 @@ def main():
             print(f"model_fo_code{c}_mhz = {table['fo_hz'][c] / 1e6:.5f}")
         if c in transistor:
             print(f"transistor_fo_code{c}_mhz = {transistor[c] / 1e6:.5f}")
-    print(f"model_fo_inversions = {inversions}")
+    print(f"model_fo_inversions = {inversions(table['fo_hz'], codes)}")
+    print(f"model_codes_simulated = {len(codes)}")
+    print(f"model_tuning_rounds = {tuning.rounds}")
     print(f"model_codes_unsolved = {len(unsolved)}")
     for node in ("hp", "bp", "lp"):
         for index, name in enumerate(blocks.SETTLE_PARTS):
@@ -134,7 +184,7 @@ def main():
     print(f"model_code_unsettled = {unsettled.code}")
     print(f"model_fo_unsettled_mhz = {table['fo_hz'][unsettled.code] / 1e6:.5f}")
     print(f"model_code = {code}")
-    print(f"model_done_us = {found.done_us:.3f}")
+    print(f"model_done_us = {found['settled'].done_us:.3f}")
     print(f"model_fo_mhz = {table['fo_hz'][code] / 1e6:.5f}")
     print(f"transistor_fo_at_model_code_mhz = {transistor[code] / 1e6:.5f}")
     print(f"model_q = {table['q'][code]:.4f}")
@@ -153,6 +203,7 @@ def main():
         print(f"fo_agree_at_code_pct = {agreement_pct(table['fo_hz'], transistor):.4f}")
     else:
         print(f"fo_agree_pct = {agreement_pct(table['fo_hz'], transistor):.4f}")
+    spice.print_cost()
     return 0
 
 

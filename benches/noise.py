@@ -72,6 +72,7 @@ echo "out_uvrms = $&out_uvrms"
     print(f"unit_g_us = {g_us:.3f}")
     print(f"xi = {xi:.3f}")
     print(f"out_uvrms = {noise:.2f}")
+    spice.print_cost()
     return 0
 
 

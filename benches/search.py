@@ -72,7 +72,8 @@ wrdata ac.txt hr hi
 
 
 def core_ac(corner, code, name, sweep="dec 100 1e5 1e7", load_f=LOAD_F):
-    deck = core_bench(corner, code, load_f) + ac_control(sweep)
+    # KLU solves the operating point faster and gives the same response within 1e-9
+    deck = core_bench(corner, code, load_f, extra=spice.KLU) + ac_control(sweep)
     _, folder = spice.run(corner, name, deck)
     table = measure.read_table(folder / "ac.txt", ["frequency", "hr", "hi"])
     return table["frequency"], table["hr"] + 1j * table["hi"]
@@ -103,7 +104,7 @@ def bandpass_at(corner, code, name, load_f=LOAD_F):
 def operating_point(corner, code, name, expressions):
     """DC values of the core at a code, inputs at vcm, as {name: value}."""
     lines = [f"let {key} = {value}\necho \"{key} = $&{key}\"" for key, value in expressions.items()]
-    deck = core_bench(corner, code) + "\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    deck = core_bench(corner, code, extra=spice.KLU) + "\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
     figures, _ = spice.run(corner, name, deck)
     return dict(zip(expressions, spice.need(figures, *expressions)))
 
@@ -131,14 +132,14 @@ def sine_window(fo):
     return stop - SINE_MEASURE_PERIODS * period, stop
 
 
-def sine_deck(corner, code, fo, before="", after=""):
-    """The core at a frozen code under a 200 mVpp differential sine at fo."""
+def sine_deck(corner, code, fo, before="", after="", extra=""):
+    """The core at a frozen code under a 200 mVpp differential sine at fo; extra goes into the netlist."""
     # each side swings 50 mV peak, so the differential input is 200 mVpp
     sources = (f"vsourcep sourcep vcm sin(0 {SINE_AMPLITUDE} {fo})\n"
                f"vsourcen sourcen vcm sin(0 {-SINE_AMPLITUDE} {fo})")
     period = 1 / fo
     _, stop = sine_window(fo)
-    return core_bench(corner, code, sources=sources) + f"""
+    return core_bench(corner, code, sources=sources, extra=extra) + f"""
 .control
 {before}
 tran {period / 400} {stop} 0 {period / 200}
@@ -148,9 +149,10 @@ tran {period / 400} {stop} 0 {period / 200}
 """
 
 
-def square_deck(corner, code, stop_us, before="", after=""):
-    """The core at a frozen code with the square wave on its input from the operating point."""
-    return core_bench(corner, code, square_wave=True) + f"""
+def square_deck(corner, code, stop_us, before="", after="", extra=""):
+    """The core at a frozen code with the square wave on its input from the operating point; extra goes
+    into the netlist."""
+    return core_bench(corner, code, square_wave=True, extra=extra) + f"""
 .control
 {before}
 tran 5n {stop_us}u 0 10n

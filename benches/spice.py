@@ -2,10 +2,13 @@
 
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+STARTED = time.monotonic()
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s|$)")
 FATAL = re.compile(
     r"(^|\s)(error|fatal)\b|timestep too small|simulation interrupted|singular matrix|no convergence|"
@@ -21,13 +24,43 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
-# KLU runs the whole-circuit transients and the model's sweeps 1.4 to 1.6 times faster with the
-# same results, but it breaks .noise, so every other deck keeps the default solver
+# KLU runs the whole-circuit transients, the model's decks, the core's AC and operating points and
+# the margins bench's transients 1.1 to 1.7 times faster with the same figures (design notes, CI
+# time); it breaks .noise and moves the hd3 bench's sine by a few uV, so those keep the default solver
 KLU = ".options klu"
+# ngspice cuts the time-step tolerance trtol from 7 to 1 in any circuit with an XSPICE device, which
+# the tuner's d_cosim is; the whole-circuit transients put back the default that every analog deck
+# runs at, which printed the same figures at tt in 0.56 of the time (design notes, CI time)
+TRTOL = "set xtrtol=7"
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def share():
+    """How many decks a bench may run at once: the cores that signoff gives the bench, which it
+    passes as OMP_NUM_THREADS, and one where nothing says."""
+    value = os.environ.get("OMP_NUM_THREADS", "1")
+    try:
+        cores = int(value)
+    except ValueError:
+        raise SimulationError(f"OMP_NUM_THREADS is {value!r}, not a count of cores") from None
+    return max(1, cores)
+
+
+def cost_minutes(started=None):
+    """(CPU, wall) minutes of this process and every child it has waited for, since started."""
+    cpu = sum(usage.ru_utime + usage.ru_stime for usage in
+              (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    return cpu / 60, (time.monotonic() - (STARTED if started is None else started)) / 60
+
+
+def print_cost():
+    """The bench's own cost, for the design notes' budget table."""
+    cpu, wall = cost_minutes()
+    print(f"bench_cpu_min = {cpu:.2f}")
+    print(f"bench_wall_min = {wall:.2f}")
 
 
 def environment(name):

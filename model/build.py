@@ -18,7 +18,8 @@ class Blocks:
     """What the block benches measured, as plain arrays (admittances are i_p per differential volt).
 
     unit: gain, output and input at 1 MHz for codes 0 to 63, the square-wave step at every code,
-    the unit's DC transfer at a few codes and its output noise density at mid-code.
+    the unit's DC transfer at a few codes and its output noise density at mid-code; a code that the
+    tuning path's bench has not simulated is NaN in yf, step and the common modes.
     integrator: its forward, output and input admittances, the filter's node loads and the comparator
     input over frequency at mid-code, and its DC offset.
     comparator: threshold, delay and the square wave's delay at the gK gates.
@@ -36,8 +37,11 @@ class Blocks:
         for key in ("yf", "yo", "yin", "step"):
             if len(self.unit[key]) != 64:
                 raise ValueError(f"unit {key} holds {len(self.unit[key])} codes, not 64")
-        if not np.all(np.real(self.unit["yf"]) > 0):
-            raise ValueError("a unit's transconductance is not positive at every code")
+        self.simulated = np.isfinite(np.real(self.unit["yf"]))
+        if not np.any(self.simulated):
+            raise ValueError("the unit holds no simulated code")
+        if not np.all(np.real(self.unit["yf"])[self.simulated] > 0):
+            raise ValueError("a unit's transconductance is not positive at every simulated code")
         self.frequency = np.asarray(self.integrator["frequency"], dtype=float)
         self.reference = int(np.argmin(np.abs(self.frequency - REFERENCE_HZ)))
         if abs(self.frequency[self.reference] / REFERENCE_HZ - 1) > 1e-6:
@@ -102,9 +106,13 @@ class Blocks:
         return measure.bandpass(self.frequency, self.response(code, errors))
 
     def codes(self, measure):
-        """f_o, Q and gain at every code; NaN where the model has no bandpass, which the plant refuses."""
+        """f_o, Q and gain at every simulated code; NaN where the model has no bandpass, which the plant
+        refuses, and where no code was simulated, which the plant asks for."""
         rows = []
         for code in range(64):
+            if not self.simulated[code]:
+                rows.append({"fo_hz": np.nan, "q": np.nan, "gain": np.nan})
+                continue
             try:
                 rows.append(self.bandpass(code, measure))
             except (ValueError, measure.MeasureError):
@@ -201,7 +209,7 @@ class Blocks:
         fo_hz = table["fo_hz"] * self.search_compression(table, square)
         return Plant(fo_hz=fo_hz, q=table["q"] if q is None else q, gain=table["gain"],
                      square_v=square, offset_v=self.offset_v() if offset_v is None else offset_v,
-                     drive_delay_s=self.comparator["drive_delay_s"], settling=settling)
+                     drive_delay_s=self.comparator["drive_delay_s"], settling=settling, simulated=self.simulated)
 
 
 def by_code(codes, values):

@@ -7,6 +7,18 @@ import numpy as np
 CLK_PERIOD_S = 250e-9
 
 
+class CodeNeeded(Exception):
+    """The search visits a code that has not been simulated yet."""
+
+    def __init__(self, code):
+        super().__init__(f"code {code} is not simulated yet")
+        self.code = code
+
+
+class UnsolvedCode(ValueError):
+    """The search visits a code where the model has no bandpass."""
+
+
 @dataclass
 class Settling:
     """Each node's common-mode error has a few parts. A step from code m to code n adds
@@ -63,6 +75,7 @@ class Plant:
     sample_delay_s: float = 0.0
     drive_delay_s: float = 0.0
     settling: Settling = None
+    simulated: np.ndarray = None
     state: np.ndarray = field(default_factory=lambda: np.zeros(2))
     cmp: int = 0
 
@@ -77,6 +90,10 @@ class Plant:
         if not (np.all(self.fo_hz[known] > 0) and np.all(self.q[known] > 0) and np.all(self.gain[known] != 0)):
             raise ValueError("fo and Q must be positive and the gain non-zero at every code")
         self.solved = known
+        # codes that the block benches have not reached yet; a visit asks for them
+        self.simulated = np.ones(64, dtype=bool) if self.simulated is None else np.asarray(self.simulated, dtype=bool)
+        if self.simulated.shape != (64,):
+            raise ValueError("the simulated mask must hold 64 codes")
         self.settled = np.ones(64, dtype=bool)
         if self.settling:
             for sensitivity in self.settling.sensitivity.values():
@@ -99,8 +116,10 @@ class Plant:
 
     def clock(self, code, sq, tune, cmp_clk_rose):
         """Advance one clk period with the tuner's outputs as they stand after its rising edge."""
+        if not self.simulated[code]:
+            raise CodeNeeded(code)
         if not self.solved[code]:
-            raise ValueError(f"the search visits code {code}, which the model could not solve")
+            raise UnsolvedCode(f"the search visits code {code}, which the model could not solve")
         if not self.settled[code]:
             raise ValueError(f"the search visits code {code}, where the model has no common-mode sensitivity")
         target = 2 * np.pi * self.fo_hz[code]

@@ -148,18 +148,52 @@ def test_simulation_error_lines():
     assert not spice.FATAL.search("Note: Starting source stepping")
 
 
-def test_direction_failures():
-    assert measure.direction_failures(32, below=31, above=36) == 0
-    assert measure.direction_failures(32, below=31, above=37) == 0
-    assert measure.direction_failures(32, below=31, above=39) == 1
-    assert measure.direction_failures(32, below=28, above=36) == 1
-    assert measure.direction_failures(32, below=28, above=39) == 2
-    assert measure.direction_failures(0, above=4) == 0
-    assert measure.direction_failures(60, below=59) == 0
+# f_o rises 2.5% a code and crosses 1 MHz between codes 34 and 35
+FO_BY_CODE = {code: 1e6 * 1.025 ** (code - 34.5) for code in range(64)}
+
+
+def test_search_decisions_of_a_sound_search():
+    decisions = measure.search_decisions([32, 48, 40, 36, 34, 35], 35)
+    assert decisions == [(32, True), (48, False), (40, False), (36, False), (34, True), (35, True)]
+    # 32, 48 and 40 lie more than 4% from 1 MHz, 36, 34 and 35 within it
+    assert measure.decision_failures(decisions, FO_BY_CODE) == (0, 3)
+
+
+def test_a_comparator_that_never_decides_fails():
+    # every vote sum reads zero, which clears each bit
+    cleared = measure.search_decisions([32, 16, 8, 4, 2, 1], 0)
+    assert measure.decision_failures(cleared, FO_BY_CODE) == (6, 6)
+    kept = measure.search_decisions([32, 48, 56, 60, 62, 63], 63)
+    assert measure.decision_failures(kept, FO_BY_CODE) == (5, 6)
+
+
+def test_a_swapped_decision_is_counted_either_way():
+    # bit 4 kept at code 48, which lies 30% above 1 MHz
+    up = measure.search_decisions([32, 48, 56, 52, 50, 49], 48)
+    assert measure.decision_failures(up, FO_BY_CODE) == (1, 6)
+    # bit 5 cleared at code 32, which lies 6% below it
+    down = measure.search_decisions([32, 16, 24, 28, 30, 31], 31)
+    assert measure.decision_failures(down, FO_BY_CODE)[0] == 1
+    assert measure.decision_failures(down, FO_BY_CODE, band_pct=10.0)[0] == 0
+
+
+@pytest.mark.parametrize("trials, final", [
+    ([32, 48, 40, 36, 34], 35),            # five steps
+    ([33, 48, 40, 36, 34, 35], 35),        # not the search's first code
+    ([32, 48, 44, 36, 34, 35], 35),        # a cleared bit that came back
+    ([32, 48, 40, 36, 34, 35], 39),        # an end that sets a decided bit
+])
+def test_search_decisions_refuse_garbled_codes(trials, final):
     with pytest.raises(MeasureError):
-        measure.direction_failures(33, below=31, above=36)
+        measure.search_decisions(trials, final)
+
+
+def test_decision_failures_need_each_trial_fo():
+    decisions = measure.search_decisions([32, 48, 40, 36, 34, 35], 35)
     with pytest.raises(MeasureError):
-        measure.direction_failures(32, below=31, above=40)
+        measure.decision_failures(decisions, {32: 0.9e6})
+    with pytest.raises(MeasureError):
+        measure.decision_failures(decisions, {**FO_BY_CODE, 40: float("nan")})
 
 
 def square(time, start, delay, period=1e-6, droop=0.0):

@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 from model import filter as biquad  # noqa: E402
 from model.build import Blocks  # noqa: E402
-from model.plant import CLK_PERIOD_S, Plant, Settling  # noqa: E402
+from model.plant import CLK_PERIOD_S, CodeNeeded, Plant, Settling  # noqa: E402
 from model.search import search  # noqa: E402
 
 G = 31.5e-6
@@ -150,22 +151,52 @@ def test_search_plant_takes_compressed_fo():
     assert np.isnan(part.plant(table, offset_v=0.0).fo_hz[50])
 
 
+PATH_HEADER = " v-sweep v(vs) v(vcm) step hp bp lp\n"
+
+
 def test_path_table_garbled(tmp_path):
-    (tmp_path / "path.txt").write_text(" v-sweep v(vs) v(vcm) step\n0 0.3 0.9 oops\n")
+    (tmp_path / "path_05.txt").write_text(PATH_HEADER + "5 0.3 0.9 oops 0 0 0\n")
     with pytest.raises(measure.MeasureError):
-        blocks.read_path(tmp_path)
+        blocks.read_path(tmp_path, [5])
 
 
 def test_path_table_missing(tmp_path):
+    (tmp_path / "path_05.txt").write_text(PATH_HEADER + "5 0.3 0.9 0.14 0 0 0\n")
     with pytest.raises(measure.MeasureError):
-        blocks.read_path(tmp_path)
+        blocks.read_path(tmp_path, [5, 6])
 
 
-def test_path_table_short(tmp_path):
-    rows = "\n".join(f"{code} 0.3 0.9 0.14" for code in range(10))
-    (tmp_path / "path.txt").write_text(" v-sweep v(vs) v(vcm) step\n" + rows + "\n")
+def test_path_table_wrong_code(tmp_path):
+    (tmp_path / "path_05.txt").write_text(PATH_HEADER + "6 0.3 0.9 0.14 0 0 0\n")
     with pytest.raises(measure.MeasureError):
-        blocks.read_path(tmp_path)
+        blocks.read_path(tmp_path, [5])
+
+
+def test_path_table_adds_codes(tmp_path):
+    (tmp_path / "path_05.txt").write_text(PATH_HEADER + "5 0.31 0.9 0.14 -0.002 0.001 0.003\n")
+    (tmp_path / "path_40.txt").write_text(PATH_HEADER + "40 0.22 0.91 0.15 0 0 0\n")
+    path = blocks.read_path(tmp_path, [5])
+    path = blocks.read_path(tmp_path, [40], path)
+    assert path["vs"][5] == 0.31 and path["vs"][40] == 0.22
+    assert path["cm"]["hp"][5] == -0.002 and path["cm"]["lp"][5] == 0.003
+    assert np.count_nonzero(np.isfinite(path["vs"])) == 2
+
+
+def test_unit_deck_indexes_its_codes():
+    class Corner:
+        def includes(self, *files, kit_cells=()):
+            return "* includes"
+    path = blocks.empty_path()
+    path["vs"][[0, 20, 32, 63]] = [0.37, 0.3, 0.27, 0.17]
+    path["vcm"][[0, 20, 32, 63]] = 0.9
+    deck = blocks.unit_deck(Corner(), path, [0, 20, 32, 63])
+    assert "pwl(v(code), 0,0.37, 1,0.3, 2,0.27, 3,0.17)" in deck
+    assert "vcode 0 3 1" in deck
+    # the fixed figures at code 32 take its place in the list, not the code itself
+    assert "alter vcode dc=2\ndc vdiff -0.5 0.5 0.005" in deck
+    with pytest.raises(ValueError):
+        blocks.unit_deck(Corner(), path, [0, 20, 63])
+    assert "transfer" not in blocks.unit_deck(Corner(), path, [20], fixed=False)
 
 
 def comparator_waves(threshold, delay=2e-9, vdd=1.8):
@@ -187,16 +218,31 @@ def comparator_waves(threshold, delay=2e-9, vdd=1.8):
 
 @pytest.mark.parametrize("threshold", [1.2e-3, -0.8e-3])
 def test_comparator_offset_known_answer(threshold):
-    figures = blocks.comparator_figures(*comparator_waves(threshold), 1.8)
+    time, out, clock, ramp, gate = comparator_waves(threshold)
+    figures = blocks.comparator_figures(time, out, clock, ramp, 1.8)
     assert figures["offset_v"] == pytest.approx(threshold, abs=0.4e-3)
     assert figures["delay_s"] == pytest.approx(2e-9, abs=1e-9)
-    assert figures["drive_delay_s"] == pytest.approx(1e-9, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("delay", [1e-9, 6e-9])
+def test_drive_delay_known_answer(delay):
+    time, _, clock, _, _ = comparator_waves(0.0)
+    gate = 0.07 * np.sign(np.sin(2 * np.pi * 1e6 * (time - 250e-9 - delay)))
+    figures = blocks.drive_figures(time, clock, gate, 1.8)
+    assert figures["drive_delay_s"] == pytest.approx(delay, abs=0.5e-9)
+    assert figures["gate_step_v"] == pytest.approx(0.07, rel=0.01)
 
 
 def test_comparator_without_a_flip_fails():
     time, out, clock, ramp, gate = comparator_waves(0.0)
     with pytest.raises(measure.MeasureError):
-        blocks.comparator_figures(time, np.zeros_like(out), clock, ramp, gate, 1.8)
+        blocks.comparator_figures(time, np.zeros_like(out), clock, ramp, 1.8)
+
+
+def test_drive_without_a_square_wave_fails():
+    time, _, clock, _, gate = comparator_waves(0.0)
+    with pytest.raises(measure.MeasureError):
+        blocks.drive_figures(time, clock, -np.abs(gate), 1.8)
 
 
 def test_search_refuses_an_unsolved_code():
@@ -337,3 +383,44 @@ def test_settle_table_whole(tmp_path):
     write_settle(tmp_path, "lp", [f"{t:.9g} {v:.9g}" for t, v in zip(time[::4], cm[::4])])
     steps = blocks.read_settle(tmp_path, "lp")["lp"]
     assert len(steps) == len(blocks.SETTLE_CODES) - 1
+
+
+def test_search_asks_for_a_code_not_simulated():
+    fo_hz = 0.3e6 * (1.58 / 0.3) ** (np.arange(64) / 63)
+    simulated = np.zeros(64, dtype=bool)
+    simulated[32] = True
+    with pytest.raises(CodeNeeded) as asked:
+        search(Plant(fo_hz=fo_hz, q=3.0, gain=1.0, square_v=0.28, simulated=simulated))
+    # code 32 lies below 1 MHz, so the search keeps bit 5 and tries 48 next
+    assert asked.value.code == 48
+
+
+class CodesPart:
+    """A stand-in for the model's blocks whose plant knows f_o only at the codes simulated so far."""
+
+    def __init__(self, fo_hz, simulated):
+        self.fo_hz, self.simulated = fo_hz, simulated
+
+    def plant(self, table, q=None, offset_v=None, step_scale=1.0, settling=None):
+        return Plant(fo_hz=np.where(self.simulated, self.fo_hz, np.nan), q=3.0 if q is None else q, gain=1.0,
+                     square_v=0.28 * step_scale, offset_v=offset_v or 0.0, simulated=self.simulated)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_rounds_reach_the_full_table_answer(rising):
+    fo_hz = 0.3e6 * (1.58 / 0.3) ** (np.arange(64) / 63)
+    if not rising:
+        # f_o that rises faster at the bottom, so the answer sits in another group
+        fo_hz = 0.5e6 * (1.4 / 0.5) ** np.sqrt(np.arange(64) / 63)
+    full, _ = model_bench.searches(CodesPart(fo_hz, np.ones(64, dtype=bool)), None, None)
+    simulated = np.zeros(64, dtype=bool)
+    simulated[list(model_bench.FIXED_CODES)] = True
+    for rounds in range(1, 65):
+        found, needed = model_bench.searches(CodesPart(fo_hz, simulated.copy()), None, None)
+        if not needed:
+            break
+        simulated[list(needed)] = True
+    assert {key: result.code for key, result in found.items()} == {key: result.code for key, result in full.items()}
+    assert rounds <= 10 and np.count_nonzero(simulated) < 30
+    # every end code is simulated, so its f_o is known
+    assert all(simulated[result.code] for result in found.values())
