@@ -1,6 +1,6 @@
-"""Saturation and triode margins of the filter's unit devices, and the unit-to-replica density."""
+"""Saturation and triode margins of the filter's unit devices, the unit-to-replica density and the
+node common modes under swing, which the hd3 bench measures beside its sine at f_o."""
 
-import concurrent.futures
 import math
 import re
 import sys
@@ -301,33 +301,26 @@ SQUARE_STOP_US = 16.0
 SQUARE_FROM_US = 8.0
 
 
-def swing_run(corner, name, code, fo=None, devices=()):
+def swing_run(corner, name, code, fo=None, devices=(), after=""):
     """The sine at fo, or the square wave when fo is None, at a frozen code: each node's largest
-    common-mode error over the measured window and, for the given devices, their peak margins."""
+    common-mode error over the measured window and, for the given devices, their peak margins; after
+    adds control lines to the deck."""
     if fo is None:
         start, stop = SQUARE_FROM_US * 1e-6, SQUARE_STOP_US * 1e-6
     else:
         start, stop = search.sine_window(fo)
     save, measures, keys = peak_control(devices, start, stop) if devices else ("save", "", [])
     save += " " + " ".join(search.common_mode_saves())
-    measures += "\n" + search.common_mode_swing_control(start, stop, "swing")
-    # KLU: the margins and swings are read to 0.1 and 0.01 mV, far above the few uV that it moves a sine
+    measures += "\n" + search.common_mode_swing_control(start, stop, "swing") + "\n" + after
     if fo is None:
+        # KLU: the margins and swings are read to 0.1 and 0.01 mV, far above the few uV that it moves a transient
         deck = search.square_deck(corner, code, SQUARE_STOP_US, before=save, after=measures, extra=spice.KLU)
     else:
-        deck = search.sine_deck(corner, code, fo, before=save, after=measures, extra=spice.KLU)
+        # the sine is the hd3 bench's own, on the default solver, which its third harmonic needs
+        deck = search.sine_deck(corner, code, fo, before=save, after=measures)
     figures, _ = spice.run(corner, name, deck)
     peaks = peak_results(figures, devices, keys) if devices else None
     return search.common_mode_swings(figures, "swing"), peaks
-
-
-def swing_point(corner, devices):
-    """AC search, then the sine at f_o and the square wave at the code found."""
-    code, _ = search.ac_search(corner, label="search")
-    fo = search.bandpass_at(corner, code, "ac")["fo_hz"]
-    sine = swing_run(corner, "sine", code, fo, devices)
-    square = swing_run(corner, f"square_{code:02d}", code, None, devices)
-    return code, fo, sine, square
 
 
 def report(label, margins, ratios, labels, table=None):
@@ -358,39 +351,29 @@ def report_swing(label, errors):
         print(f"cm_{label}_{node}_mv = {error:.2f}")
 
 
-def main():
-    corner = spice.Corner()
+def headroom(corner, code, fo, sine_after=""):
+    """Print the margins at codes 0, 32 and 63 and at the current peaks of the sine at fo and the square
+    wave at code, the density at code 32 and the common-mode swings; the sine's deck takes sine_after.
+
+    One deck at a time within the bench's share of the cores, the longest (the sine) first; the DC
+    figures go out before the mid-code square wave, so that they stay in the log if it fails.
+    """
     netlist = corner.netlist.read_text()
     check_hierarchy(netlist + "\n" + "\n".join((spice.ROOT / name).read_text() for name in search.CORE_FILES))
     devices, labels = probed(netlist)
     saturated, triodes = split(devices)
 
-    # within the bench's share of the cores, the longest runs (the searched code's sine and square
-    # wave) first
-    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.share()) as pool:
-        swing = pool.submit(swing_point, corner, devices)
-        points = {code: pool.submit(dc_point, corner, code, devices) for code in CODES}
-        mid = pool.submit(swing_run, corner, f"square_{MID_CODE}", MID_CODE)
+    sine_errors, sine_peaks = swing_run(corner, "sine", code, fo, devices, after=sine_after)
+    square_errors, square_peaks = swing_run(corner, f"square_{code:02d}", code, None, devices)
+    tables = {c: dc_point(corner, c, devices) for c in CODES}
+    for c, table in tables.items():
+        report(f"code{c}", saturation_margins(table, saturated), triode_ratios(table, triodes), labels, table)
+    print(f"density_code32 = {density(tables[32], FINGER, REPLICA[0]):.4f}", flush=True)
+    mid_errors, _ = swing_run(corner, f"square_{MID_CODE}", MID_CODE)
 
-        # the dc figures go out first, so that they stay in the log when the search fails
-        tables = {code: point.result() for code, point in points.items()}
-        for code, table in tables.items():
-            report(f"code{code}", saturation_margins(table, saturated), triode_ratios(table, triodes), labels, table)
-        print(f"density_code32 = {density(tables[32], FINGER, REPLICA[0]):.4f}", flush=True)
-
-        mid_errors, _ = mid.result()
-        code, fo, (sine_errors, sine_peaks), (square_errors, square_peaks) = swing.result()
-    print(f"code = {code}")
-    print(f"fo_mhz = {fo / 1e6:.5f}")
     report("peak", *sine_peaks, labels)
     report("square_peak", *square_peaks, labels)
     report_swing("sine", sine_errors)
     report_swing("square", square_errors)
     report_swing(f"square{MID_CODE}", mid_errors)
     print(f"cm_swing_mv = {held_swing(sine_errors, square_errors, mid_errors):.2f}")
-    spice.print_cost()
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

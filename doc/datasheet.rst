@@ -198,14 +198,16 @@ The Python model in model/ predicts what the tuner will find from short block be
 
    * - block bench
      - what it gives the model
-   * - tuning path with the filter's fourteen units, each at its node's common mode, over codes 0 to 63
-     - vs, vcm, vsq_hi - vsq_lo and the hp, bp and lp common modes at every code
+   * - tuning path with the filter's fourteen units, each at its node's common mode, at codes 0, 32 and 63 and then at each code that the model's searches visit, round by round until none asks for another
+     - vs, vcm, vsq_hi - vsq_lo and the hp, bp and lp common modes at those codes
    * - one unit on an ideal copy of each code's vs and vcm
-     - G at every code and input common mode, the admittances at 1 MHz, the DC transfer for the cubic term and compression, and the output noise density
+     - G at those codes and every input common mode, the admittances at 1 MHz, the DC transfer for the cubic term and compression, and the output noise density
    * - one integrator at mid-code with the filter's node loads and the comparator input
      - forward, output and input admittances from 0.1 to 10 MHz, the integrating capacitance, integrator 2's offset
-   * - the square wave through inmux into one unit, and the comparator on a slow ramp
-     - the square wave's delay at the gK gates, the comparator's threshold and clock-to-output delay
+   * - the square wave through inmux into one unit, with the comparator clocked beside it
+     - the square wave's delay at the gK gates
+   * - the comparator on a slow ramp about the tuning path's vcm, its current from the reference
+     - the comparator's threshold and clock-to-output delay
    * - the summer with integrator 1 and its amplifier, and integrator 2 with its amplifier and the ga0 inputs, stepped through ten codes of a search
      - each node's common-mode kick per code of step and its fast and slow time constants
 
@@ -267,7 +269,7 @@ Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.03 
 
 .. image:: plots/fo_code.png
 
-Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 1.40% from 1 MHz, against 0.49% at tt, 0.03% at slow_cold_low_rc and 2.58% at fast_hot. Test mode from each of the 64 start codes keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all four corners (``test_mode_direction_failures`` is 0).
+Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 1.40% from 1 MHz, against 0.49% at tt, 0.03% at slow_cold_low_rc and 2.58% at fast_hot. Test mode from the answer's group and from the groups on either side of it keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all four corners (``test_mode_direction_failures`` is 0).
 
 Tuner logic
 -----------

@@ -81,8 +81,8 @@ Second review
    * - 11
      - The AC search fixes bits 5 to 2 from the true f_o, so a comparator that never decides keeps both searched bits and test mode still reports a small error.
      - serious
-     - The trim bench also runs test mode from the groups below and above. The group below must keep both bits and the group above must clear bit 1. Where either fails, fo_trim is judged at the worst of the three end codes.
-     - trim bench: ``direction_failures``, ``code_from_below`` and ``code_from_above`` at every corner.
+     - Each of the whole search's six decisions is checked against AC at the code that its step tried: where that code's f_o lies more than 4% from 1 MHz, the bit must be kept below 1 MHz and cleared above it. The trim bench runs the whole search at every corner but tt and the lock bench at tt. Where the trim bench finds a failure, fo_trim is judged at the worse of the test-mode and whole-search ends. (Until the sign-off's cost was cut, the trim bench ran test mode from the groups below and above instead, two more transients a corner.)
+     - trim bench: ``direction_failures`` at slow_cold, slow_cold_low_rc and fast_hot (row trim_directions) and at the crossings (row crossing_directions of ``make crossings``), lock bench: ``direction_failures`` at tt (row lock_directions), both with each step's ``step*_code``, ``step*_fo_mhz`` and ``step*_kept``. tests/test_measure.py feeds the check a comparator that never decides, in both directions, and a swapped decision.
    * - 12
      - The square wave follows the replica overdrive and reaches about 196 mV at fast_hot, where gain compression moves the lock point by up to 3%.
      - serious
@@ -147,7 +147,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - With a vdd-referred DAC the codes spanned 0.216 to 2.355 MHz at ff, -40 C and 1.9 V with low passives and the trim bench ended 13.2% off, and at ss, 105 C and 1.7 V with high passives the search pinned at code 63 at 0.948 MHz.
      - serious
      - An I_B-referred step around a vdd-referred anchor, so that codes 0 to 63 span at least 0.65 to 1.55 of the mid-code G.
-     - trim bench at every corner and at the crossings (``make crossings``, recorded in the design notes), with ``fo_err_pct``, ``direction_failures`` and f_o at codes 0, 32 and 63.
+     - trim bench at every corner and at the crossings (``make crossings``, recorded in the design notes), with ``fo_err_pct`` and f_o at codes 0, 32 and 63, and the whole search's ``direction_failures`` at every corner but tt.
    * - 22
      - The node common modes settled with a time constant near 5 us, so at slow_cold the full search kept bit 4 and ended at +5.3%, two codes above test mode.
      - serious

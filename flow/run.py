@@ -7,6 +7,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice  # noqa: E402
+
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 OUTPUTS = ("logs", "objects", "reports", "results")
@@ -167,6 +171,7 @@ def main():
     print(f"cell_area_um2 = {cell_area:.1f}")
     print(f"die_area_um2 = {die_area:.1f}")
     print(f"flow_minutes = {flow_minutes:.2f}")
+    spice.print_cost()
     return 0
 
 

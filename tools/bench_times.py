@@ -3,8 +3,9 @@
 A run's wall time runs from its command file to its log's last write. A command bench prints its own
 CPU time (bench_cpu_min: its process and every ngspice run that it waited for); a deck bench is one
 ngspice thread, so its CPU time is taken as its wall time. Runs under a fault's folder count against
-that fault. The budgets sum to the specification's 240 CPU-minutes for the whole of .ci/run, and the
-part that no bench holds (setup, pytest, extraction and the checks) is what the total leaves.
+that fault. The budgets sum to 240 CPU-minutes for the whole of .ci/run, what a 2-core machine gives
+CI in its 120 minutes, and the part that no bench holds (setup, pytest, extraction and the checks) is
+what the total leaves.
 
     python3 tools/bench_times.py build/signoff/arbitune build/signoff/integrator --total-cpu-min 200
 """
@@ -18,18 +19,17 @@ from pathlib import Path
 BUDGET = {
     "model": 80,
     "trim": 60,
-    "lock": 15,
-    "margins": 12,
-    "ac": 10,
-    "hd3": 8,
-    "noise": 3,
-    "flow": 3,
-    "decks": 5,
+    "hd3": 18,
+    "lock": 12,
+    "ac": 11,
+    "decks": 10,
+    "noise": 4,
+    "flow": 4,
     "logic": 2,
     "fault fourth_ga0": 12,
     "fault cmamp_mirror_long": 2,
     "fault vote_sign": 1,
-    "other": 27,
+    "other": 24,
 }
 DECKS = ("vsbuf_loop", "cmfb_loop", "bias_start", "integrator_phase", "integrator_row")
 LOGIC = ("logic", "reset")

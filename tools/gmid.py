@@ -88,7 +88,8 @@ def run_one(device, corner, length):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "gmid"))
-    parser.add_argument("--jobs", type=int, default=3)
+    # one ngspice run a core; nothing else runs while the tables are built
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

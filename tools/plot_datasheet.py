@@ -53,15 +53,16 @@ def tuning_plot(root, out):
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         table = measure.read_table(one(root, f"spec/model/{corner}/model_codes.txt"), ["code", "fo_hz"])
-        line, = ax.plot(table["code"], table["fo_hz"] / 1e6, label=f"{corner}, model")
+        # the model bench simulates only the codes that its searches visit
+        line, = ax.plot(table["code"], table["fo_hz"] / 1e6, ".-", label=f"{corner}, model")
         codes, fo = [], []
         for code in (0, 32, 63):
             freq, value = response(one(root, f"spec/model/{corner}/filter_{code:02d}/ac.txt"))
             codes.append(code)
             fo.append(measure.bandpass(freq, value)["fo_hz"] / 1e6)
-        ax.plot(codes, fo, "o", color=line.get_color())
+        ax.plot(codes, fo, "o", mfc="none", color=line.get_color())
     ax.axhline(1.0, color="gray", lw=0.8)
-    finish(fig, ax, out / "fo_code.png", "code", "f_o (MHz)", "lines: model, dots: transistor AC", 7)
+    finish(fig, ax, out / "fo_code.png", "code", "f_o (MHz)", "lines: model at the codes its searches visit, rings: transistor AC", 7)
 
 
 def noise_plot(root, out):

@@ -7,6 +7,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice  # noqa: E402
+
 RESULT = re.compile(r"unknown_outputs = (\d+)")
 OUTPUTS = 5
 
@@ -58,6 +62,7 @@ def main():
         if line.startswith("unknown output:"):
             print(line)
     print(f"unknown_outputs = {count}")
+    spice.print_cost()
     return 0
 
 

@@ -7,9 +7,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 TESTS = ("full_search", "test_mode", "mid_search_reset", "vote_signs")
 
-sys.path[:0] = [str(ROOT), str(HERE)]
+sys.path[:0] = [str(ROOT), str(HERE), str(ROOT / "benches")]
 
 import results  # noqa: E402
+import spice  # noqa: E402
 
 
 class BenchError(Exception):
@@ -68,6 +69,7 @@ def main():
     print(f"checks = {summary.checks}")
     print(f"failures = {len(summary.failures)}")
     print(f"done_us = {summary.worst_done_us:.3f}")
+    spice.print_cost()
     return 0
 
 
