@@ -88,25 +88,25 @@ rlp lpp lpn 1k"""
 PATH_COLUMNS = ["v-sweep", "v(vs)", "v(vcm)", "step", "hp", "bp", "lp"]
 
 
-def path_deck(corner, codes):
-    """The tuning path's operating point at each of the codes, each solved from scratch."""
-    points = []
-    for code in codes:
-        points += [f"dc vcode {code} {code} 1", "let step = v(vsq_hi) - v(vsq_lo)",
-                   "let hp = v(cmhp) - v(vcm)", "let bp = v(cmbp) - v(vcm)", "let lp = v(cmlp) - v(vcm)",
-                   f"wrdata path_{code:02d}.txt v(vs) v(vcm) step hp bp lp", "destroy all"]
-    return f"""tuning path with the filter's fourteen units as its load, at codes {" ".join(map(str, codes))}
+def path_netlist(corner):
+    """The tuning path with the filter's fourteen units as its load, each at its node's common mode."""
+    return f"""tuning path with the filter's fourteen units as its load
 {corner.includes()}
 {tuning_path(corner, units=14)}
 {NODE_UNITS}
 {spice.KLU}
-.control
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(points)}
-.endc
-.end
 """
+
+
+def path_lines(codes):
+    """Control lines for the tuning path's operating point at each of the codes, each solved from
+    scratch, into path_NN.txt."""
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        lines += [f"dc vcode {code} {code} 1", "let step = v(vsq_hi) - v(vsq_lo)",
+                  "let hp = v(cmhp) - v(vcm)", "let bp = v(cmbp) - v(vcm)", "let lp = v(cmlp) - v(vcm)",
+                  f"wrdata path_{code:02d}.txt v(vs) v(vcm) step hp bp lp", "destroy all"]
+    return lines
 
 
 def empty_path():
@@ -115,7 +115,7 @@ def empty_path():
 
 
 def read_path(folder, codes, path=None):
-    """path_deck's results at the codes, added to path (NaN where a code is not simulated yet)."""
+    """path_lines' results at the codes, added to path (NaN where a code is not simulated yet)."""
     path = path or empty_path()
     for code in codes:
         table = measure.read_table(folder / f"path_{code:02d}.txt", PATH_COLUMNS)
@@ -229,7 +229,8 @@ def read_fixed(figures, folder):
 
 
 class Tuning:
-    """The tuning path and one unit at the codes simulated so far; every other code is NaN."""
+    """The tuning path and one unit at the codes simulated so far; every other code is NaN. The path
+    stays loaded in one ngspice session over the rounds."""
 
     def __init__(self, corner):
         self.corner = corner
@@ -238,6 +239,7 @@ class Tuning:
         self.g_by_cm = np.full((64, len(CM_SHIFTS)), np.nan)
         self.fixed = None
         self.rounds = 0
+        self.session = None
 
     def add(self, codes):
         """Simulate the codes not simulated yet; the first call must hold the fixed codes."""
@@ -248,13 +250,20 @@ class Tuning:
             raise ValueError(f"codes {new} outside 0 to 63")
         self.rounds += 1
         first = self.fixed is None
-        _, folder = spice.run(self.corner, f"path_{self.rounds}", path_deck(self.corner, new))
-        read_path(folder, new, self.path)
+        if self.session is None:
+            self.session = spice.Session(self.corner, "path", path_netlist(self.corner))
+        self.session.run(path_lines(new))
+        read_path(self.session.folder, new, self.path)
         figures, folder = spice.run(self.corner, f"unit_{self.rounds}", unit_deck(self.corner, self.path, new, first))
         self.g_by_cm[new] = read_shifts(folder, len(new))
         if first:
             self.fixed = read_fixed(figures, folder)
         self.codes = sorted(self.codes + new)
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
 
     def unit(self):
         """The unit's figures as the model takes them, with G from DC and the AC lag at 1 MHz

@@ -44,15 +44,17 @@ def simulate_blocks(corner, vcm):
             "settle": settle}
 
 
-def test_starts(code):
-    """Test mode from the answer's group and from the groups on either side of it."""
+def test_starts(code, neighbours=True):
+    """Test mode from the answer's group, and with neighbours from the groups on either side of it."""
     group = code & ~3
-    return [start for start in (group - 4, group, group + 4) if 0 <= start <= 63]
+    starts = (group - 4, group, group + 4) if neighbours else (group,)
+    return [start for start in starts if 0 <= start <= 63]
 
 
-def searches(part, table, settling):
+def searches(part, table, settling, neighbours=True):
     """Every search of the bench against the plant as simulated so far, and the codes it still needs:
-    a visit to a code not simulated yet stops that search, and the end codes are needed too."""
+    a visit to a code not simulated yet stops that search, and the end codes are needed too. Test mode
+    starts from the neighbouring groups too where neighbours is set."""
     found, needed = {}, set()
 
     def attempt(key, plant, **options):
@@ -72,28 +74,31 @@ def searches(part, table, settling):
     for q, offset in FORCED:
         attempt(("forced", q, offset), part.plant(table, q=q, offset_v=offset, settling=settling))
     if "settled" in found:
-        for start in test_starts(found["settled"].code):
+        for start in test_starts(found["settled"].code, neighbours):
             attempt(("test", start), part.plant(table, settling=settling), test_en=True, code_in=start)
     needed |= {result.code for result in found.values() if not part.simulated[result.code]}
     return found, needed
 
 
-def tune(corner):
+def tune(corner, neighbours=True):
     """Simulate the tuning path at the fixed codes and the blocks, then the path at every code that a
     search visits, round by round until no search needs another; at most one round a code."""
     tuning = blocks.Tuning(corner)
-    tuning.add(FIXED_CODES)
-    others = simulate_blocks(corner, tuning.path["vcm"][blocks.MID_CODE])
-    needed = set()
-    for _ in range(64):
-        tuning.add(needed)
-        part = Blocks(unit=tuning.unit(), load_f=search.LOAD_F, temp_c=corner.temp, **others)
-        table = part.codes(measure)
-        settling = part.settling(table, measure)
-        found, needed = searches(part, table, settling)
-        if not needed:
-            return tuning, part, table, settling, found
-    raise spice.SimulationError("the searches still asked for codes after 64 rounds")
+    try:
+        tuning.add(FIXED_CODES)
+        others = simulate_blocks(corner, tuning.path["vcm"][blocks.MID_CODE])
+        needed = set()
+        for _ in range(64):
+            tuning.add(needed)
+            part = Blocks(unit=tuning.unit(), load_f=search.LOAD_F, temp_c=corner.temp, **others)
+            table = part.codes(measure)
+            settling = part.settling(table, measure)
+            found, needed = searches(part, table, settling, neighbours)
+            if not needed:
+                return tuning, part, table, settling, found
+        raise spice.SimulationError("the searches still asked for codes after 64 rounds")
+    finally:
+        tuning.close()
 
 
 def transistor_fo(corner, codes):
@@ -133,7 +138,10 @@ def inversions(fo_hz, codes):
 
 def main():
     corner = spice.Corner()
-    tuning, part, table, settling, found = tune(corner)
+    # a mismatch sample's model is a part like the sample, which the search's error alone judges, so
+    # test mode from the neighbouring groups, a check of the model's plant, runs at the corners only
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    tuning, part, table, settling, found = tune(corner, neighbours=not sample)
     codes = tuning.codes
     # a sample's node common modes can run far from vcm at the lowest codes, where f_o may then fall
     unsolved = [c for c in codes if not np.isfinite(table["fo_hz"][c])]
@@ -143,12 +151,12 @@ def main():
     unsettled, code = found["unsettled"], found["settled"].code
     # a mismatch sample's core can find no operating point at the lowest codes, so a sample compares
     # the model with the filter at the model's own code only
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
     transistor = transistor_fo(corner, [code] if sample else sorted(set(FIXED_CODES) | {code}))
 
     # test mode from the answer's group and its neighbours: from the group below it must end at
     # that group's top, and from the one above at its bottom
-    test_codes = {start: found[("test", start)].code for start in test_starts(code) if ("test", start) in found}
+    test_codes = {start: found[("test", start)].code for start in test_starts(code, not sample)
+                  if ("test", start) in found}
     test_error = measure.fo_error_pct(table["fo_hz"][test_codes[code & ~3]])
     wrong_way = sum(1 for start, c in test_codes.items()
                     if (start >> 2 < code >> 2 and c != start | 3) or (start >> 2 > code >> 2 and c != start & ~3))

@@ -15,6 +15,7 @@ FATAL = re.compile(
     r"could not find|unknown subckt|unable to find",
     re.IGNORECASE,
 )
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -123,9 +124,7 @@ def run(corner, name, text):
     # No wall-clock limit here: a slower machine must not fail a sound run. Every deck has a fixed
     # stop time and step ceiling, ngspice's iteration counts bound each point, and a transient whose
     # step collapses stops with "timestep too small", which the log check below turns into a failure.
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    folder = prepare(corner, name)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(
@@ -134,16 +133,80 @@ def run(corner, name, text):
     )
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    check(log, deck, result.returncode)
+    return parse_figures(log), folder
+
+
+def prepare(corner, name):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    return folder
+
+
+def check(log, deck, returncode=0):
+    """Fail on any error line of ngspice's log, a failed exit or a transient operating point."""
     bad = [line for line in log.splitlines()
            if (FATAL.search(line) and "warning" not in line.lower()) or "mismatched xspice" in line.lower()]
     # ngspice falls back to a transient from zero when gmin and source stepping both fail, and that
     # state can hold a node railed, so such an operating point voids the run
     if "Transient op started" in log:
         bad.append("operating point failed: gmin and source stepping did not converge")
-    if result.returncode != 0 or bad:
+    if returncode != 0 or bad:
         detail = "\n".join(bad[:10]) or log[-2000:]
-        raise SimulationError(f"{deck} failed (exit {result.returncode}):\n{detail}")
-    return parse_figures(log), folder
+        raise SimulationError(f"{deck} failed (exit {returncode}):\n{detail}")
+
+
+class Session:
+    """One ngspice process that keeps a circuit loaded and takes control lines a round at a time, so
+    that a search which asks for operating points as it goes parses the kit's models once.
+
+    Each round's lines end with an echo of a marker, and the round's output is read up to the line
+    that holds the marker alone; ngspice bounds each analysis by its own iteration counts, and an
+    ended process ends the read.
+    """
+
+    def __init__(self, corner, name, netlist):
+        self.folder = prepare(corner, name)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(netlist.rstrip() + "\n.end\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.rounds = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck.name], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, env={**os.environ, "ROOT": str(ROOT)},
+        )
+
+    def run(self, lines):
+        """Send the control lines and return the figures that they printed."""
+        self.rounds += 1
+        marker = f"end_of_round_{self.rounds}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            # the prompt lines repeat the commands, which are neither output nor figures
+            if not PROMPT.match(line):
+                text.append(line)
+        else:
+            self.log.flush()
+            raise SimulationError(f"{self.deck} ended in round {self.rounds} (exit {self.process.wait()}):\n"
+                                  + "".join(text[-20:]))
+        self.log.flush()
+        log = "".join(text)
+        check(log, self.deck)
+        return parse_figures(log)
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        if self.process.wait() != 0:
+            raise SimulationError(f"{self.deck} exited with {self.process.returncode}")
 
 
 def parse_figures(log):

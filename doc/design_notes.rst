@@ -656,4 +656,26 @@ Solver of the long decks
    The whole-circuit transients and the model's tuning-path sweep ran on ngspice's default sparse solver. The full-search transient of the tt lock bench, rerun from the 99-minute run's folder with ``.options klu``, took 17.9 minutes of one core against about 28, with the same done time, final code and common-mode figures to every printed digit, and the model's tuning-path sweep took 5.9 against 8.2 minutes with its output within 1e-10 V (both beside other simulations of the session). The settling deck of the model agreed within 1e-10 V, while the 200 mVpp sine transient moved by 6.5 uV, a few percent of its third harmonic, so the sine decks stay on the default solver. Fix: the whole-circuit transients, the tuning-path sweep and the settling decks use KLU. The model bench on KLU then printed the same model code, fo_trim_err_pct, fo_agree_pct and forced_q_offset_worst_pct to every printed digit as the README's run at tt and in its samples 1 to 18 (``signoff sim`` of the model bench at tt, samples 19 and 20 stopped unfinished). The tuning-path sweep still starts dynamic gmin stepping at every one of its 64 codes, and neither a larger DC iteration limit (400) nor steps of 0.1 and 0.25 code avoided it.
 
 Gmin stepping in the tuning-path sweep
-   The tuning-path sweep is the longest deck of every model run, about 11 minutes in a fresh-clone sign-off run with the other benches beside it. Its log shows a failed Newton solve and dynamic gmin stepping at each of the 64 codes. A scratch copy of the tt sample 1 deck from that run showed the same fallback at codes 30.0 and 30.1, where no bit changes, so the failure does not come from the size of the code step. Newton did not converge from the previous point even with 1000 iterations. Without the filter's units the tuning path alone fell back at 10 of 21 codes, 2 of 21 with cmgen's start-up devices removed, and 1 of 21 without vsbuf. Skipping the first full Newton attempt (``noopiter`` with an iteration limit of 8) gave the same output within 1e-11 V in about 20% less time, a larger gmin factor or fewer gmin steps did not help, and disabling gmin and source stepping fell back to a transient operating point that found a singular matrix at the pcas node of integrator 1. None of these changes was adopted. Further scratch decks with the bits on fixed sources and only a dummy source swept, so that nothing in the circuit changed from point to point, still fell back at three of five points, and the solutions agreed within 10 nV, so Newton fails to re-converge from an exact solution. With vs held by a source and cmgen working, the same deck converged at every point without gmin stepping, while with vcm held by a source and vsbuf working it still fell back at three of five. The failure therefore needs vsbuf's loop with the fourteen units as its load, and it also needs the DAC: with vdac on a source it converged at every point after the first, while ideal bias currents in place of the bias block changed nothing. A 10 nS shunt on every node (``rshunt`` of 100 Mohm) made the deck with ideal bias currents converge at every point, which points at high-impedance nodes, but on the whole tuning-path deck the shunt still fell back at every code and moved vs by 0.12 V, so it is no fix. The DAC's switch tree has many such nodes. Each hangs from a tap through conducting switches that carry no DC current, so those devices sit at V_DS = 0, where the transistor model changes its source and drain. A 100 Mohm resistor from each of the tree's 62 inner nodes to ground, which gives those switches a current, did not remove the fallback in either deck. A larger pivot tolerance, a larger gmin and more iterations did not change it either. The cause is still open, and it is the first lead for shortening the model bench. A later round of scratch decks (copies of the tt sample 1 tuning-path deck, codes 28 to 33 only, each deck alone on one core) gave these results. A larger relative tolerance (1e-3), a larger absolute current tolerance (1e-10 A) and a larger voltage tolerance (1e-5 V) each still fell back at all six points, in the same time. Gmin stepping switched off so that source stepping took over converged in 151 s against 23 s. Holding every unit's and both integrators' pcas node on a source at 1.005 V (the operating point's mean) still fell back at every point, so the pcas node is not the cause. With the default sparse solver in place of KLU and node sets taken from a converged operating point at code 32, the first point converged by Newton alone, and steps of 0.1 code that change no bit then converged at every point with gmin and source stepping off, while the step to code 33, which changes bit 0, failed Newton. So on the sparse solver only a change of the bits defeats Newton, while on KLU a point fails even where no bit changes. A sweep in steps of 0.05 code on the sparse solver, so that each bit's ramp between codes takes several points, still fell back at 17 of its 101 points, at the two points after the first and at the one or two points after each ramp, and took 67 s for five codes against 23 s for the same five codes in whole steps. With the DAC's transmission-gate tree replaced in a scratch copy by an ideal selection of the same taps, the sparse solver converged by Newton at every code from 30 to 34 after the first, while the same deck with the transistor tree fell back at every code, and removing cmgen's start-up devices changed nothing; so in the whole tuning-path deck the fallback comes from the switch tree. Bit levels that ramp over nine points between codes, swept in steps of 0.1 code, still fell back at about one point in ten and ran far slower. The sweep stays on KLU with gmin stepping, whose output matches the sparse solver's, and the tree is simulated on transistors, because the model takes the DAC from the netlist that it is judged by.
+   The tuning-path sweep is the longest deck of every model run, about 11 minutes in a fresh-clone sign-off run with the other benches beside it. Its log shows a failed Newton solve and dynamic gmin stepping at each of the 64 codes. A scratch copy of the tt sample 1 deck from that run showed the same fallback at codes 30.0 and 30.1, where no bit changes, so the failure does not come from the size of the code step. Newton did not converge from the previous point even with 1000 iterations. Without the filter's units the tuning path alone fell back at 10 of 21 codes, 2 of 21 with cmgen's start-up devices removed, and 1 of 21 without vsbuf. Skipping the first full Newton attempt (``noopiter`` with an iteration limit of 8) gave the same output within 1e-11 V in about 20% less time, a larger gmin factor or fewer gmin steps did not help, and disabling gmin and source stepping fell back to a transient operating point that found a singular matrix at the pcas node of integrator 1. None of these changes was adopted. Further scratch decks with the bits on fixed sources and only a dummy source swept, so that nothing in the circuit changed from point to point, still fell back at three of five points, and the solutions agreed within 10 nV, so Newton fails to re-converge from an exact solution. With vs held by a source and cmgen working, the same deck converged at every point without gmin stepping, while with vcm held by a source and vsbuf working it still fell back at three of five. The failure therefore needs vsbuf's loop with the fourteen units as its load, and it also needs the DAC: with vdac on a source it converged at every point after the first, while ideal bias currents in place of the bias block changed nothing. A 10 nS shunt on every node (``rshunt`` of 100 Mohm) made the deck with ideal bias currents converge at every point, which points at high-impedance nodes, but on the whole tuning-path deck the shunt still fell back at every code and moved vs by 0.12 V, so it is no fix. The DAC's switch tree has many such nodes. Each hangs from a tap through conducting switches that carry no DC current, so those devices sit at V_DS = 0, where the transistor model changes its source and drain. A 100 Mohm resistor from each of the tree's 62 inner nodes to ground, which gives those switches a current, did not remove the fallback in either deck. A larger pivot tolerance, a larger gmin and more iterations did not change it either. The cause is still open, and it is the first lead for shortening the model bench. A later round of scratch decks (copies of the tt sample 1 tuning-path deck, codes 28 to 33 only, each deck alone on one core) gave these results. A larger relative tolerance (1e-3), a larger absolute current tolerance (1e-10 A) and a larger voltage tolerance (1e-5 V) each still fell back at all six points, in the same time. Gmin stepping switched off so that source stepping took over converged in 151 s against 23 s. Holding every unit's and both integrators' pcas node on a source at 1.005 V (the operating point's mean) still fell back at every point, so the pcas node is not the cause. With the default sparse solver in place of KLU and node sets taken from a converged operating point at code 32, the first point converged by Newton alone, and steps of 0.1 code that change no bit then converged at every point with gmin and source stepping off, while the step to code 33, which changes bit 0, failed Newton. So on the sparse solver only a change of the bits defeats Newton, while on KLU a point fails even where no bit changes. A sweep in steps of 0.05 code on the sparse solver, so that each bit's ramp between codes takes several points, still fell back at 17 of its 101 points, at the two points after the first and at the one or two points after each ramp, and took 67 s for five codes against 23 s for the same five codes in whole steps. With the DAC's transmission-gate tree replaced in a scratch copy by an ideal selection of the same taps, the sparse solver converged by Newton at every code from 30 to 34 after the first, while the same deck with the transistor tree fell back at every code, and removing cmgen's start-up devices changed nothing; so in the whole tuning-path deck the fallback comes from the switch tree. Bit levels that ramp over nine points between codes, swept in steps of 0.1 code, still fell back at about one point in ten and ran far slower. The sweep stays on KLU with gmin stepping, whose output matches the sparse solver's, and the tree is simulated on transistors, because the model takes the DAC from the netlist that it is judged by. The model now solves the tuning path only at the codes that its searches visit, each from scratch with the same gmin stepping (Sign-off cost).
+
+Sign-off cost
+-------------
+
+What each bench cost before the cut, from ``signoff sim`` of one bench at tt with at most three other simulations on the machine (schematic, integrators extracted): the model bench 6.2 CPU-minutes, of which the 64-code tuning-path sweep took 147 s, the two settling decks 104 s, the comparator deck 58 s, the unit deck 23 s, the integrator deck 10 s and the filter's AC at four codes 25 s; the trim bench 24.3 CPU-minutes, about 7 for each of its three test-mode transients; the lock bench 14.8; margins 5.7; hd3 2.4; ac 1.1 a sample; noise 0.8. signoff gives each bench one core (it sets OMP_NUM_THREADS to 1), while the model ran three decks at once and trim up to four.
+
+Sign-off cost (attempt 1)
+   Changes, each checked on one corner (tt) against the run before it:
+
+   - The model simulates the tuning path only at the codes that its searches visit. Codes 0, 32 and 63 come first; then, round by round, each search (unsettled, settled, half and one and a half times the step, the four forced cases, and test mode) runs on what is simulated so far, a visit to a code not yet simulated stops it and asks for that code, and the round ends when no search asks for another. Each code is one operating point from scratch, about 2 s with its dynamic gmin stepping, which gave the sweep's values to the six digits printed (vs 0.370174 V at code 0 both ways). At tt this took 12 codes in 8 rounds, and every figure of the model bench equalled the 64-code run's to its last printed digit, except ``test_mode_starts``: test mode now starts from the answer's group and the groups on either side of it (3 starts) rather than from all 64 codes, and no row reads it. A unit test runs the rounds on a known f_o table and checks that every search ends where it ends on the whole table.
+   - The comparator on its slow ramp now runs beside the reference alone, with its inputs about the tuning path's vcm at mid-code, and the square wave's delay at the gK gates comes from a 6 us deck of the tuning path with inmux, one unit and the comparator clocked beside them: 7 s each against 43 s for the one deck. The model at tt printed the same figures, except the comparator's clock-to-output delay (``cmp_delay_ns``), 1.889 against 1.899 ns, which no other figure uses; in the old deck the comparator's inputs followed vcm, which moved with the square wave's edges.
+   - KLU also solves the core's AC and operating points, the model's integrator, comparator and drive decks and the margins transients. A core AC deck at tt gave f_o, Q and gain equal within 1e-9 in 4.5 s against 7.8 s; the integrator and comparator decks agreed within 1e-10. The margins figures at tt were equal to their last printed digit (fresh-clone run below). The hd3 bench's sine and the noise deck keep the default solver (Solver of the long decks).
+   - Every bench runs its decks one at a time, within the one core that signoff gives it, the longest first.
+   - The whole-circuit transients set ``xtrtol=7``. ngspice cuts the time-step tolerance trtol from 7 to 1 in any circuit that holds an XSPICE device, as d_cosim is, and 7 is what every analog deck here runs at. The test-mode transient at tt took 268 s against 414 s (scratch copies, each beside at most one other simulation) and printed the same done time, code, square-wave step and node common modes to their printed digits. The lock bench at tt took 9.1 CPU-minutes against 14.8 and printed the same code, done time, f_o, Q and gain, with the power 0.8560 against 0.8559 mW; its largest hp common-mode error over the votes moved from 7.99 to 8.76 mV and the bp and lp ones from 1.53 to 1.54 mV. No row reads these.
+   - The whole-circuit transients stop 2 us after the search's last clock rather than 8 (the lock bench's stays 12 us for normal operation's power).
+   - The trim bench's direction check now reads the whole search's six decisions against AC at each step's code: where that code's f_o lies more than 4% from 1 MHz, the bit must be kept below 1 MHz and cleared above it. The trim bench runs the whole search at every corner but tt (and at the crossings), where the lock bench runs it, so the project row trim_directions holds slow_cold, slow_cold_low_rc and fast_hot and the new row lock_directions holds tt. This replaces test mode from the groups below and above the trimmed one, two transients a corner. At fast_hot the search judged five of its six decisions, all right (trim bench, ``signoff sim``).
+   - Tried and not used: device bypass (``.options bypass=1``) took the test-mode transient to 193 s on top of ``xtrtol`` and moved its common modes by up to 0.01 mV, and the lock's by up to 0.04 mV, but in scratch copies of the model's settling decks it moved the code-step kicks by up to 0.5 V, so it is used nowhere. A maximum step of 40 ns in the settling decks (against 20 ns) cut them by a quarter but moved the kicks by up to 1.5 mV. reltol = 1e-3 in a core AC deck gave the same f_o within 1e-10 but took longer (4.2 against 3.2 s), so the tolerance stays at 1e-4 everywhere. Skipping the first Newton attempt (``noopiter``) saved about 10% of a core AC deck and was not adopted.
+
+   The fresh-clone ``.ci/run`` of this change (commit d120f05, empty HOME, alone on the machine) took 31.7 minutes and 202 CPU-minutes (user 11814 s and system 312 s), with SIGNOFF PASS on both configurations: 2.7 minutes of setup (1.6 of them installing the Python packages and 1 building the gm/ID tables three sweeps at a time), 25.0 for the filter's rows, 5.35 for its faults and 0.3 for the integrator's configuration. All eight cores were busy until 21.5 minutes; then the margins bench, which only project rows need and which signoff therefore starts last, ran alone at its four corners for 3.5 minutes. In the faults, signoff gives each of the three faults a third of the cores (two), so fourth_ga0's four model runs went two at a time. The CPU budget is met; the 30 minutes are missed by 1.7.
+
+Sign-off cost (attempt 2)
+   The margins bench's work moved into the hd3 bench, which a locked row starts in the middle of the run: the sine at f_o is the hd3 bench's own (on the default solver, as the margins bench had it before attempt 1), so the AC search and the sine are run once for both, and the common-mode swings, margins and density follow it. The merged bench at tt printed every figure of the two benches of the attempt-1 run to its last digit in 4.6 CPU-minutes against 5.6 for the two. The gm/ID tables are built one sweep a core.

@@ -19,7 +19,7 @@ First review
      - With vcm 50 mV above the replica's diode, units ran 1.56 times the replica density at mid-code, and at fast_hot the search pinned at code 0 with about +8% error.
      - serious
      - The replica's gate is on vcm and its drain is vsq_lo, with vsq_hi and vsq_lo symmetric about vcm. The lock must fall 3 LSB inside either end of the code range.
-     - trim bench: ``fo_code0_mhz`` and ``fo_code63_mhz`` at every corner, and the fo_trim row at fast_hot. margins bench: ``density_code32`` at every corner (project row replica_density, 0.95 to 1.05).
+     - trim bench: ``fo_code0_mhz`` and ``fo_code63_mhz`` at every corner, and the fo_trim row at fast_hot. hd3 bench (headroom part, benches/margins.py): ``density_code32`` at every corner (project row replica_density, 0.95 to 1.05).
    * - 2
      - The noise budget counted one OTA where the filter has fourteen units, so the 10 pF design gave 205 to 218 uVrms against 200.
      - serious
@@ -29,7 +29,7 @@ First review
      - pfet_01v8 mirrors need about 1.3 V of source-gate voltage at slow_cold, which leaves the input devices in triode at 1.7 V.
      - serious
      - The OTA mirrors and the vsbuf input pair are pfet_01v8_lvt.
-     - vsbuf_loop at slow_cold; the lock and trim benches fail if the filter does not work there. margins bench: the smallest V_DS - V_DSAT of every input and mirror device at codes 0, 32 and 63 (pending ``margins`` for the misses).
+     - vsbuf_loop at slow_cold; the lock and trim benches fail if the filter does not work there. hd3 bench (headroom part, benches/margins.py): the smallest V_DS - V_DSAT of every input and mirror device at codes 0, 32 and 63 (pending ``margins`` for the misses).
    * - 4
      - At slow_cold the square-wave step falls to about 70 mV and the undecoupled vsq nodes delay sq by 4 to 6 ns, so the f_o error reached 4.1 to 4.4% at low Q.
      - serious
@@ -117,7 +117,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - A lower mirror share with a 100 mV sense leaves 0.38 V at 1.7 V for a PMOS copy and cascode that need 0.60 to 0.75 V at the current peaks, and a vcm-gated sense taking 100 mV saturates at 1.9 times its DC current.
      - serious
      - The noise margin comes from C of 30 pF (five input fingers a side) at the first unit's mirror densities, and bp and lp get a common-mode amplifier each.
-     - hd3 row and fo_trim at every corner; ac bench: ``cm_hp_mv``, ``cm_bp_mv`` and ``cm_lp_mv``. margins bench: ``margin_peak_mv`` at the current peaks of the 200 mVpp sine and ``margin_code0_mv`` to ``margin_code63_mv`` at DC, at every corner (stretch row saturation_margin). Open: the peaks read below zero at every corner and fast_hot's gmr cascode is in triode at DC (pending ``margins``), and the lock transient's peaks are not printed.
+     - hd3 row and fo_trim at every corner; ac bench: ``cm_hp_mv``, ``cm_bp_mv`` and ``cm_lp_mv``. hd3 bench (headroom part, benches/margins.py): ``margin_peak_mv`` at the current peaks of the 200 mVpp sine and ``margin_code0_mv`` to ``margin_code63_mv`` at DC, at every corner (stretch row saturation_margin). Open: the peaks read below zero at every corner and fast_hot's gmr cascode is in triode at DC (pending ``margins``), and the lock transient's peaks are not printed.
    * - 16
      - Five input fingers a side leave integrator 2 about 5 mV of offset at 3 sigma, which with the comparator's 2.6 mV widens the dead zone past the f_o budget at Q of 2.4.
      - serious
@@ -187,7 +187,7 @@ The plan was revised for noise, common mode, the tuning path and drift, and read
      - The diode-side triode gates sit on vcm while the branch current grows with the code, so a sense sized at slow_cold mid-code runs out of room at tt code 48 and at ss, 105 C and 1.7 V.
      - serious
      - The sense is sized at the largest I / (vcm - V_T)^2 over the corners, crossings and visited codes.
-     - margins bench: ``triode_code0`` to ``triode_code63`` and ``triode_peak`` (V_DS / (V_GS - V_T) of every triode sense device) at every corner. The diode-side triode gates of the bp and lp units take the amplifier's reference node, which sits -14 to +83 mV from vcm rather than 0.3 V above it.
+     - hd3 bench (headroom part, benches/margins.py): ``triode_code0`` to ``triode_code63`` and ``triode_peak`` (V_DS / (V_GS - V_T) of every triode sense device) at every corner. The diode-side triode gates of the bp and lp units take the amplifier's reference node, which sits -14 to +83 mV from vcm rather than 0.3 V above it.
    * - 30
      - At ss, 105 C and 1.7 V the PMOS output copy and cascode need 0.82 to 1.07 V against 0.82 V available at the lock code.
      - serious
@@ -252,12 +252,12 @@ Once every locked row was met, the plan's production margins and the cost of the
      - Deleting the power bench would leave the locked power row without a figure, and the CPU budget did not close.
      - serious
      - The power row reads ``lock.power_mw`` from the lock bench's own transient at tt, and each bench gets a CPU budget.
-     - lock bench: ``power_mw``, the larger of ``search_mw`` and ``normal_mw``, with ``step2_mw`` beside them. The CPU budget is open (pending ``ci_time``).
+     - lock bench: ``power_mw``, the larger of ``search_mw`` and ``normal_mw``, with ``step2_mw`` beside them. The model simulates the tuning path only at the codes that its searches visit (model bench: ``model_codes_simulated``, ``model_tuning_rounds``), every command bench prints its own ``bench_cpu_min``, and tools/bench_times.py lists every bench run of a sign-off folder against the budgets that sum to 240 CPU-minutes (design notes, Sign-off cost, with the table from the fresh-clone run).
    * - 40
      - At ss, -40 C and 1.7 V with low passives the whole search ended at code 0, 59.8% from 1 MHz, with bp and lp 140 to 320 mV from vcm in every vote, and a 200 mVpp sine at f_o read -11.8 dBc.
      - serious
      - The common-mode amplifiers' PMOS tails had 63 mV against a vdsat of 69 mV there, so the pairs rectified the differential swing into a common mode at 2 f_o that pumped the integrators. The pairs are now NMOS with tails to vss and PMOS folds (design notes, common modes pumped at slow_cold_low_rc), and slow_cold_low_rc is a corner of the sign-off.
-     - margins bench: ``cm_swing_mv``, the largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at mid-code and at the searched code (row cm_swing, 15 mV, every corner), with ``margin_peak_mv`` and ``margin_square_peak_mv`` beside it; trim bench: the whole search at slow_cold_low_rc (row lock_corners) and ``test_cm_error_mv`` over the test-mode votes at every corner and crossing.
+     - hd3 bench (headroom part, benches/margins.py): ``cm_swing_mv``, the largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at mid-code and at the searched code (row cm_swing, 15 mV, every corner), with ``margin_peak_mv`` and ``margin_square_peak_mv`` beside it; trim bench: the whole search at slow_cold_low_rc (row lock_corners) and ``test_cm_error_mv`` over the test-mode votes at every corner and crossing.
    * - 41
      - Both edge columns of the capacitor array belong to one side, which gives the sides a systematic capacitance difference.
      - minor

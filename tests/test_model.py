@@ -424,3 +424,12 @@ def test_rounds_reach_the_full_table_answer(rising):
     assert rounds <= 10 and np.count_nonzero(simulated) < 30
     # every end code is simulated, so its f_o is known
     assert all(simulated[result.code] for result in found.values())
+
+
+def test_a_sample_starts_test_mode_from_its_own_group_only():
+    fo_hz = 0.3e6 * (1.58 / 0.3) ** (np.arange(64) / 63)
+    found, _ = model_bench.searches(CodesPart(fo_hz, np.ones(64, dtype=bool)), None, None, neighbours=False)
+    starts = [key[1] for key in found if key[0] == "test"]
+    assert starts == [found["settled"].code & ~3]
+    found, _ = model_bench.searches(CodesPart(fo_hz, np.ones(64, dtype=bool)), None, None)
+    assert len([key for key in found if key[0] == "test"]) == 3
