@@ -679,3 +679,8 @@ Sign-off cost (attempt 1)
 
 Sign-off cost (attempt 2)
    The margins bench's work moved into the hd3 bench, which a locked row starts in the middle of the run: the sine at f_o is the hd3 bench's own (on the default solver, as the margins bench had it before attempt 1), so the AC search and the sine are run once for both, and the common-mode swings, margins and density follow it. The merged bench at tt printed every figure of the two benches of the attempt-1 run to its last digit in 4.6 CPU-minutes against 5.6 for the two. The gm/ID tables are built one sweep a core.
+
+   The fresh-clone run of attempt 2 (commit 2d64157, empty HOME, alone on the machine) took 30.7 minutes and 207 CPU-minutes (user 12071 s and system 351 s), with SIGNOFF PASS on both configurations and the figures of attempt 1's run: 0.9 minutes of setup (the Python packages took 14 s this time, 98 s in attempt 1), 24.6 for the filter's rows, 5.1 for its faults and 0.2 for the integrator's configuration. All eight cores were busy until 23.3 minutes, so the rows' time follows their total work, and on a full machine every deck ran 1.3 to 1.8 times slower than alone: the model's settling decks took 52 and 39 s in the rows against 29 and 28 s in the faults, where two runs shared the machine. The faults took 5.1 minutes: signoff gives each of the three faults two of the eight cores, so fourth_ga0's four model runs (141 to 162 s each) went two at a time. The 30 minutes are missed by 0.7.
+
+Sign-off cost (attempt 3)
+   An ngspice run spends about 1.4 s parsing the kit's models before its first analysis: the tuning-path deck of one code took 2.9 s, 1.4 of them before its operating point, and a core AC deck 3.2 s, 1.6 before. The model's tuning path now stays loaded in one ngspice session over its rounds (``spice.Session``, ngspice's pipe mode), which printed every figure of the model bench at tt to its last digit. A mismatch sample's model starts test mode from its own group only: a sample is judged by its search's error, and test mode from the neighbouring groups, a check of the model's plant that no row reads, runs at the four corners. Samples 1 and 2 then printed every figure of attempt 2's run but ``test_mode_starts``, from 9 and 11 codes in 6 rounds against 13 in 8.

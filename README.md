@@ -20,16 +20,16 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of the commit that folded the common-mode amplifiers' input pairs (`signoff run signoff/arbitune.toml`, 66 minutes on 8 cores and 483 CPU-minutes, with a niced crossings run sharing its first 15 minutes; a second fresh-clone run of the same code with only documents changed, alone on the machine, took 68 minutes and 490 CPU-minutes and printed the same figures), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom.
+Every figure below comes from `.ci/run` in a fresh clone of commit CI3COMMIT (`signoff run signoff/arbitune.toml`, CI3TIME minutes on 8 cores and CI3CPU CPU-minutes of user and system time, alone on the machine; a second fresh-clone run of the same commit with one more whole-search transient running beside it took CI4TIME minutes and CI4CPU CPU-minutes and printed the same figures), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom. doc/design_notes.rst (Sign-off cost) lists every bench's time in that run against its budget.
 
 | row | limit | tt | slow_cold | slow_cold_low_rc | fast_hot | bench | status |
 |---|---|---|---|---|---|---|---|
 | lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 2.23% (code 35, done at 75.9 us) | 1.99% (code 46) | 1.98% (code 25) | 2.17% (code 24) | lock at tt, trim elsewhere | met |
-| largest bp and lp common-mode error over the vote windows of the full search | | 1.5 mV | 1.5 mV | 2.0 mV | 2.9 mV | lock at tt, trim elsewhere | |
+| largest bp and lp common-mode error over the vote windows of the full search | | 1.5 mV | 1.5 mV | 2.0 mV | 3.0 mV | lock at tt, trim elsewhere | |
 | fo_trim, f_o error after test mode | at most 4% | 2.23% (code 35) | 1.99% (code 46) | 1.98% (code 25) | 0.37% (code 23) | trim | met |
 | q at the trimmed code | 2.4 to 3.6 | 3.07 | 2.89 | 3.24 | 3.32 | trim | met |
 | peak_gain (project row) | 0.891 to 1.122 | 1.021 | 0.959 | 1.078 | 1.105 | trim | met |
-| trim_directions (project row) | 0 | 0 | 0 | 0 | 0 | trim | met |
+| lock_directions (tt) and trim_directions (the other corners), project rows: decisions of the full search that moved the code away from 1 MHz where AC at the step's code lies more than 4% from it | 0 | 0 (4 of 6 decisions judged) | 0 (3 judged) | 0 (4 judged) | 0 (5 judged) | lock at tt, trim elsewhere | met |
 | q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.96 to 3.27 | | | | ac | met |
 | hd3, 200 mVpp at f_o | at most -36 dBc | -64.0 dBc | -56.3 dBc | -58.2 dBc | -64.8 dBc | hd3 | met, stretch met |
 | noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 165.8 | 154.1 | 180.3 | 179.9 | noise | met |
@@ -37,10 +37,10 @@ Every figure below comes from `.ci/run` in a fresh clone of the commit that fold
 | vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 77.7 | 80.1 | 75.7 | 74.6 | vsbuf_loop | met |
 | common-mode loops' phase margin, worst of hp, bp and lp at codes 8, 16 and 63 | at least 45 deg | 62.5 | 61.5 | 58.7 | 62.8 | cmfb_loop | met |
 | bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | bias_start | met |
-| cm_swing (project row), largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at codes 32 and the searched one | at most 15 mV | 1.36 | 0.86 | 1.32 | 2.11 | margins | met |
-| V_DS - V_DSAT at the current peaks of the sine and of the square wave at the searched code | | -26.8, -205.7 mV | -14.1, -106.2 mV | -26.4, -146.6 mV | -133.1, -412.4 mV | margins | |
-| replica_density at code 32 (project row) | 0.95 to 1.05 | 1.017 | 0.989 | 0.984 | 1.034 | margins | met |
-| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 54.8 | 70.2 | -44.5 | margins | stretch missed |
+| cm_swing (project row), largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at codes 32 and the searched one | at most 15 mV | 1.36 | 0.86 | 1.32 | 2.11 | hd3 | met |
+| V_DS - V_DSAT at the current peaks of the sine and of the square wave at the searched code | | -26.8, -205.7 mV | -14.1, -106.2 mV | -26.4, -146.6 mV | -133.1, -412.4 mV | hd3 | |
+| replica_density at code 32 (project row) | 0.95 to 1.05 | 1.017 | 0.989 | 0.984 | 1.034 | hd3 | met |
+| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 54.8 | 70.2 | -44.5 | hd3 | stretch missed |
 | integrator excess phase (project stretch row) | within 0.35 deg | +0.08 | +0.37 | -0.03 | -0.16 | integrator_phase | stretch missed |
 | untrimmed f_o at code 32 | | 0.960 MHz | 0.758 MHz | 1.203 MHz | 1.218 MHz | trim | |
 | f_o at codes 0 and 63 | | 0.307, 1.574 MHz | 0.227, 1.330 MHz | 0.400, 1.983 MHz | 0.409, 1.854 MHz | trim | |
@@ -57,7 +57,7 @@ The drawn integrator passes `signoff run signoff/integrator.toml` in the same ru
 
 At tt, slow_cold and slow_cold_low_rc the transistor search ends one code above the model's, where one code moves f_o by about 2.5%, so the errors after a search sit near 2% where the run before the amplifiers' change read 0.34% at tt. The search ends at the lock point or one code below it, and the lock point lies above 1 MHz by the square wave's harmonic bias and compression, so where the codes fall against it sets the error. At slow_cold_low_rc code 63 reaches 1.983 MHz, above the 1.9 MHz that test mode wants, so a code_in there must also stay within two groups of the answer.
 
-Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.78 to 3.10 over ten samples at slow_cold and from 3.17 to 3.70 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.185, so that item is open. At the eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI, the same design), fast transistors with high passives among them, the trim bench met the fo_trim, q, peak_gain and trim_directions rows and the margins bench the cm_swing row at every one, with the largest f_o error 3.42% at ff, 105 C and 1.7 V, the largest peak gain 1.111 at ff, -40 C and 1.9 V and bp and lp within 2.73 mV of vcm under swing. The whole search was not run there, so lock_corners got no value and the target ended with exit status 2 (pending crossings_whole_search).
+Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.78 to 3.10 over ten samples at slow_cold and from 3.17 to 3.70 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.185, so that item is open. At the eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI, the same design), fast transistors with high passives among them, the trim bench met the fo_trim, q, peak_gain and trim_directions rows (then test mode from the groups below and above the trimmed one) and the margins bench the cm_swing row at every one, with the largest f_o error 3.42% at ff, 105 C and 1.7 V, the largest peak gain 1.111 at ff, -40 C and 1.9 V and bp and lp within 2.73 mV of vcm under swing. The whole search was not run there. The trim bench now runs it at every corner but tt, and the crossings configuration holds it with the rows crossing_lock and crossing_directions, but `make crossings` has not been run since (pending crossings_whole_search).
 
 ## Ports
 
