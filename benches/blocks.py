@@ -271,6 +271,7 @@ class Tuning:
         if self.fixed is None:
             raise ValueError("no code simulated yet")
         conductance = self.g_by_cm[:, CM_SHIFTS.index(0.0)]
+        # the AC lag at 1 MHz between the fixed codes
         forward = self.fixed["forward"]
         return {"vs": self.path["vs"], "vcm": self.path["vcm"], "step": self.path["step"],
                 "noise_density": self.fixed["noise_density"],

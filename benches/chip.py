@@ -187,6 +187,7 @@ def whole_search(corner, name, power=False):
     return {"code": code, "done_us": done_us, "errors": common_mode_errors(figures, steps), "decisions": decisions,
             "trial_fo_hz": fo_by_code, "direction_failures": failures, "directions_judged": judged, **result}
 
+
 def print_whole_search(result, prefix=""):
     """The whole search's figures: code, done time, f_o, the common-mode errors and each step."""
     print(f"{prefix}code = {result['code']}")

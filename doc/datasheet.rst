@@ -265,7 +265,7 @@ The filter is then the three node equations of hp, bp and lp, with each unit's G
      - -69.7, 181.1
      -
 
-Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.03 to 2.31% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.5 to +1.9 mV in the samples' block benches. The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
+Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.03 to 2.31% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.3 to +2.3 mV in the samples' block benches (the comparator's ramp bench holds only the reference and the comparator since the sign-off's cost was cut, so its devices draw other values than in the bench before, which gave -1.5 to +1.9 mV). The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
 
 .. image:: plots/fo_code.png
 

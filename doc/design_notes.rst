@@ -684,3 +684,80 @@ Sign-off cost (attempt 2)
 
 Sign-off cost (attempt 3)
    An ngspice run spends about 1.4 s parsing the kit's models before its first analysis: the tuning-path deck of one code took 2.9 s, 1.4 of them before its operating point, and a core AC deck 3.2 s, 1.6 before. The model's tuning path now stays loaded in one ngspice session over its rounds (``spice.Session``, ngspice's pipe mode), which printed every figure of the model bench at tt to its last digit. A mismatch sample's model starts test mode from its own group only: a sample is judged by its search's error, and test mode from the neighbouring groups, a check of the model's plant that no row reads, runs at the four corners. Samples 1 and 2 then printed every figure of attempt 2's run but ``test_mode_starts``, from 9 and 11 codes in 6 rounds against 13 in 8.
+
+   The fresh-clone run of attempt 3 (commit 6541298, empty HOME, alone on the machine) took 28.8 minutes and 194 CPU-minutes (user 11390 s and system 264 s), with SIGNOFF PASS on both configurations and every figure of the README's table as in attempts 1 and 2: 0.7 minutes of setup, 23.1 for the filter's rows, 4.9 for its faults and 0.1 for the integrator's configuration. Both targets are met. The table below is printed by tools/bench_times.py from that run's folders (``tools/bench_times.py build/signoff/arbitune build/signoff/integrator --total-cpu-min 194.2``, generated, not edited): a run's wall time runs from its command file to its log's last write, a command bench's CPU time is its own ``bench_cpu_min`` (its process and every ngspice run it waited for), a deck's CPU time is its wall time, one ngspice thread, and "other" is what the whole run's user and system time leaves beside the benches (setup, pytest, extraction, the checks).
+
+   .. csv-table::
+      :header: "budget line", "bench", "corner", "runs", "longest run, wall min", "CPU min"
+   
+      model, model, fast_hot, 1, 2.7, 2.7
+      model, model, slow_cold, 1, 3.0, 3.0
+      model, model, slow_cold_low_rc, 1, 2.9, 2.9
+      model, model, tt, 1, 2.6, 2.6
+      model, model, tt samples, 20, 3.2, 58.5
+      trim, trim, fast_hot, 1, 17.5, 17.4
+      trim, trim, slow_cold, 1, 17.9, 17.7
+      trim, trim, slow_cold_low_rc, 1, 17.6, 17.4
+      trim, trim, tt, 1, 5.8, 5.7
+      hd3, hd3, fast_hot, 1, 4.4, 4.4
+      hd3, hd3, slow_cold, 1, 4.5, 4.5
+      hd3, hd3, slow_cold_low_rc, 1, 4.4, 4.4
+      hd3, hd3, tt, 1, 4.4, 4.3
+      lock, lock, tt, 1, 11.4, 11.3
+      ac, ac, tt samples, 10, 1.2, 10.1
+      decks, bias_start, fast_hot, 1, 1.3, 1.3
+      decks, bias_start, slow_cold, 1, 1.4, 1.4
+      decks, bias_start, slow_cold_low_rc, 1, 1.3, 1.3
+      decks, bias_start, tt, 1, 1.3, 1.3
+      decks, cmfb_loop, fast_hot, 1, 0.2, 0.2
+      decks, cmfb_loop, slow_cold, 1, 0.3, 0.3
+      decks, cmfb_loop, slow_cold_low_rc, 1, 0.2, 0.2
+      decks, cmfb_loop, tt, 1, 0.2, 0.2
+      decks, integrator_phase, fast_hot, 1, 0.0, 0.0
+      decks, integrator_phase, slow_cold, 1, 0.0, 0.0
+      decks, integrator_phase, slow_cold_low_rc, 1, 0.0, 0.0
+      decks, integrator_phase, tt, 1, 0.0, 0.0
+      decks, integrator_row, fast_hot, 1, 0.0, 0.0
+      decks, integrator_row, slow_cold, 1, 0.0, 0.0
+      decks, integrator_row, slow_cold_low_rc, 1, 0.0, 0.0
+      decks, integrator_row, tt, 1, 0.0, 0.0
+      decks, vsbuf_loop, fast_hot, 1, 0.4, 0.4
+      decks, vsbuf_loop, slow_cold, 1, 0.7, 0.7
+      decks, vsbuf_loop, slow_cold_low_rc, 1, 0.6, 0.6
+      decks, vsbuf_loop, tt, 1, 0.4, 0.4
+      noise, noise, fast_hot_temp_105, 1, 0.7, 0.7
+      noise, noise, slow_cold_low_rc_temp_105, 1, 0.6, 0.6
+      noise, noise, slow_cold_temp_105, 1, 0.7, 0.7
+      noise, noise, tt_temp_105, 1, 0.6, 0.6
+      flow, flow, tt, 1, 1.3, 1.7
+      logic, logic, tt, 1, 0.1, 0.1
+      logic, reset, tt, 1, 0.0, 0.0
+      fault fourth_ga0, model, fast_hot, 1, 2.0, 2.0
+      fault fourth_ga0, model, slow_cold, 1, 2.8, 2.8
+      fault fourth_ga0, model, slow_cold_low_rc, 1, 2.4, 2.4
+      fault fourth_ga0, model, tt, 1, 2.5, 2.5
+      fault cmamp_mirror_long, cmfb_loop, fast_hot, 1, 0.2, 0.2
+      fault cmamp_mirror_long, cmfb_loop, slow_cold, 1, 0.2, 0.2
+      fault cmamp_mirror_long, cmfb_loop, slow_cold_low_rc, 1, 0.3, 0.3
+      fault cmamp_mirror_long, cmfb_loop, tt, 1, 0.2, 0.2
+      fault vote_sign, logic, tt, 1, 0.1, 0.1
+   
+   .. csv-table::
+      :header: "budget line", "CPU min used", "budget, CPU min"
+   
+      model, 69.6, 80
+      trim, 58.2, 60
+      hd3, 17.6, 18
+      lock, 11.3, 12
+      ac, 10.1, 11
+      decks, 8.4, 10
+      noise, 2.7, 4
+      flow, 1.7, 4
+      logic, 0.1, 2
+      fault fourth_ga0, 9.6, 12
+      fault cmamp_mirror_long, 0.8, 2
+      fault vote_sign, 0.1, 1
+      other, 3.9, 24
+      total, 194.2, 240
+
+   The second fresh-clone run of attempt 3 (commit 24b3277: the same code with a test of the ngspice session and documents added, empty HOME) ran with one more whole-search transient beside it, the lock bench at tt by ``signoff sim`` started with it (12.8 CPU-minutes over 14.6 minutes). It took 32.0 minutes and 208 CPU-minutes (user 12212 s and system 271 s), with SIGNOFF PASS on both configurations and the same values.csv as the run alone: 0.8 minutes of setup, 26.5 for the filter's rows, 4.6 for its faults and 0.1 for the integrator's configuration. One more process on the full machine slowed the rows by 3.4 minutes, more than its own share of the cores, because the decks here are limited by memory more than by the cores: the same decks run 1.3 to 1.8 times slower on a full machine than alone. So the 240 CPU-minutes are met in all four runs of this work (194 to 208), and the 30 minutes alone (28.8) but not with the transient beside the run (32.0). After three recorded attempts this stays in signoff/pending (``ci_time``) with these figures. What sets the wall time is the total work of the filter's rows on a full machine (about 185 CPU-minutes, of which the model's 24 runs take 70, the trim bench's whole-search and test-mode transients 58 and the hd3 bench 18) and then the faults' 4.6 to 5.1 minutes, where fourth_ga0's four model runs go two at a time. The next levers are the model's settling decks (about 40% of a model run, and the most slowed on a full machine), the AC searches' one ngspice run a step (each spends half its time parsing the kit's models, as the tuning path did before its session), and the model runs of the fourth_ga0 fault.

@@ -252,7 +252,7 @@ Once every locked row was met, the plan's production margins and the cost of the
      - Deleting the power bench would leave the locked power row without a figure, and the CPU budget did not close.
      - serious
      - The power row reads ``lock.power_mw`` from the lock bench's own transient at tt, and each bench gets a CPU budget.
-     - lock bench: ``power_mw``, the larger of ``search_mw`` and ``normal_mw``, with ``step2_mw`` beside them. The model simulates the tuning path only at the codes that its searches visit (model bench: ``model_codes_simulated``, ``model_tuning_rounds``), every command bench prints its own ``bench_cpu_min``, and tools/bench_times.py lists every bench run of a sign-off folder against the budgets that sum to 240 CPU-minutes (design notes, Sign-off cost, with the table from the fresh-clone run).
+     - lock bench: ``power_mw``, the larger of ``search_mw`` and ``normal_mw``, with ``step2_mw`` beside them. The model simulates the tuning path only at the codes that its searches visit (model bench: ``model_codes_simulated``, ``model_tuning_rounds``), every command bench prints its own ``bench_cpu_min``, and tools/bench_times.py lists every bench run of a sign-off folder against the budgets that sum to 240 CPU-minutes (design notes, Sign-off cost, with the table from the fresh-clone run, 194 CPU-minutes). The 30 minutes are met alone on the machine but not with one more whole-search transient beside the run (pending ``ci_time``).
    * - 40
      - At ss, -40 C and 1.7 V with low passives the whole search ended at code 0, 59.8% from 1 MHz, with bp and lp 140 to 320 mV from vcm in every vote, and a 200 mVpp sine at f_o read -11.8 dBc.
      - serious

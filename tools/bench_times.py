@@ -83,13 +83,11 @@ def rows(found):
 
 
 def report(found, total_cpu=None):
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - budget line", "     - bench", "     - corner", "     - runs", "     - longest run, wall min",
-             "     - CPU min"]
+    """The runs a bench and corner, then each budget line against its budget, as two reST tables."""
+    lines = [".. csv-table::", '   :header: "budget line", "bench", "corner", "runs", "longest run, wall min", "CPU min"', ""]
     table = rows(found)
     for line, bench, where, count, longest, cpu in sorted(table, key=lambda row: (list(BUDGET).index(row[0]) if row[0] in BUDGET else 99, row[1], row[2])):
-        lines += [f"   * - {line}", f"     - {bench}", f"     - {where}", f"     - {count}", f"     - {longest:.1f}",
-                  f"     - {cpu:.1f}"]
+        lines.append(f"   {line}, {bench}, {where}, {count}, {longest:.1f}, {cpu:.1f}")
     used = {}
     for line, _, _, _, _, cpu in table:
         used[line] = used.get(line, 0.0) + cpu
@@ -100,13 +98,12 @@ def report(found, total_cpu=None):
         used["other"] = total_cpu - sum(used.values())
         if used["other"] < 0:
             raise TimesError(f"the benches used {sum(used.values()):.1f} CPU minutes, more than the total {total_cpu}")
-    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - budget line", "     - CPU min used",
-              "     - budget, CPU min"]
+    lines += ["", ".. csv-table::", '   :header: "budget line", "CPU min used", "budget, CPU min"', ""]
     for line, budget in BUDGET.items():
         value = f"{used[line]:.1f}" if line in used else "not measured"
-        lines += [f"   * - {line}", f"     - {value}", f"     - {budget}"]
+        lines.append(f"   {line}, {value}, {budget}")
     summed = f"{sum(used.values()):.1f}" + ("" if total_cpu is not None else " (benches only)")
-    lines += ["   * - total", f"     - {summed}", f"     - {sum(BUDGET.values())}"]
+    lines.append(f"   total, {summed}, {sum(BUDGET.values())}")
     return "\n".join(lines) + "\n"
 
 

@@ -20,7 +20,7 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit CI3COMMIT (`signoff run signoff/arbitune.toml`, CI3TIME minutes on 8 cores and CI3CPU CPU-minutes of user and system time, alone on the machine; a second fresh-clone run of the same commit with one more whole-search transient running beside it took CI4TIME minutes and CI4CPU CPU-minutes and printed the same figures), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom. doc/design_notes.rst (Sign-off cost) lists every bench's time in that run against its budget.
+Every figure below comes from `.ci/run` in a fresh clone of commit 6541298 (`signoff run signoff/arbitune.toml`, 28.8 minutes on 8 cores and 194 CPU-minutes of user and system time, alone on the machine; a second fresh-clone run of commit 24b3277, the same code with a test and documents added, with one more whole-search transient running beside it, took 32.0 minutes and 208 CPU-minutes and printed the same figures, so the aim of 30 minutes holds alone but not with that transient beside it, pending ci_time), with transistors on the schematic, both integrators from the extracted layout and the tuner running as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom. doc/design_notes.rst (Sign-off cost) lists every bench's time in that run against its budget.
 
 | row | limit | tt | slow_cold | slow_cold_low_rc | fast_hot | bench | status |
 |---|---|---|---|---|---|---|---|
