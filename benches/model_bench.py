@@ -155,8 +155,7 @@ def main():
 
     # test mode from the answer's group and its neighbours: from the group below it must end at
     # that group's top, and from the one above at its bottom
-    test_codes = {start: found[("test", start)].code for start in test_starts(code, not sample)
-                  if ("test", start) in found}
+    test_codes = {key[1]: result.code for key, result in found.items() if key[0] == "test"}
     test_error = measure.fo_error_pct(table["fo_hz"][test_codes[code & ~3]])
     wrong_way = sum(1 for start, c in test_codes.items()
                     if (start >> 2 < code >> 2 and c != start | 3) or (start >> 2 > code >> 2 and c != start & ~3))
