@@ -1,5 +1,6 @@
 """ngspice runs for the command benches, in the folder that signoff gives."""
 
+import contextlib
 import os
 import re
 import resource
@@ -26,12 +27,14 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 
 # KLU runs the whole-circuit transients, the model's decks, the core's AC and operating points and
-# the margins bench's transients 1.1 to 1.7 times faster with the same figures (design notes, CI
-# time); it breaks .noise and moves the hd3 bench's sine by a few uV, so those keep the default solver
+# the square waves of the margins 1.1 to 1.7 times faster with the same figures (design notes,
+# Sign-off cost); it breaks .noise and moves the hd3 bench's sine by a few uV, so those keep the
+# default solver
 KLU = ".options klu"
 # ngspice cuts the time-step tolerance trtol from 7 to 1 in any circuit with an XSPICE device, which
 # the tuner's d_cosim is; the whole-circuit transients put back the default that every analog deck
-# runs at, which printed the same figures at tt in 0.56 of the time (design notes, CI time)
+# runs at, which gave the same codes, done times and f_o at tt in about 0.6 of the time (design
+# notes, Sign-off cost)
 TRTOL = "set xtrtol=7"
 
 
@@ -50,11 +53,11 @@ def share():
     return max(1, cores)
 
 
-def cost_minutes(started=None):
-    """(CPU, wall) minutes of this process and every child it has waited for, since started."""
+def cost_minutes():
+    """(CPU, wall) minutes of this process and every child it has waited for, since it started."""
     cpu = sum(usage.ru_utime + usage.ru_stime for usage in
               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
-    return cpu / 60, (time.monotonic() - (STARTED if started is None else started)) / 60
+    return cpu / 60, (time.monotonic() - STARTED) / 60
 
 
 def print_cost():
@@ -201,8 +204,10 @@ class Session:
         return parse_figures(log)
 
     def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
+        # a process that a round saw end has no stdin to write to, and that round's error stands
+        with contextlib.suppress(BrokenPipeError):
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
         self.log.write(self.process.stdout.read())
         self.log.close()
         if self.process.wait() != 0:

@@ -37,3 +37,5 @@ def test_an_ended_process_fails(tmp_path):
     session = spice.Session(Corner(tmp_path), "divider", DIVIDER)
     with pytest.raises(spice.SimulationError):
         session.run(["quit"])
+    # closing what has ended raises nothing of its own over the round's error
+    session.close()
