@@ -41,10 +41,10 @@ build/rtl/tuner.vvp: rtl/tuner.sv
 lock: setup rtl layout
 	signoff sim signoff/arbitune.toml lock --corner tt
 
-CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_hot_rc_high,sf_high,sf_low,fs_high,fs_low
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_hot_rc_high,sf_high,sf_low,fs_high,fs_low,ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,ff_hot_1v75
 CROSSING_BENCHES := vsbuf_loop cmfb_loop bias_start integrator_phase hd3 trim
 
-# outside CI: each block's shortest bench, the hd3 bench with its margins and common-mode swings, and the
+# outside CI: each block's shortest bench, the hd3 bench with its margins, common-mode swings and lock point, and the
 # trim bench with its test mode and whole search at the crossings of the ranges, three corners at a
 # time (set when each trim run held three whole-circuit transients of about 0.7 GB at once and seven
 # together ran this 24 GB machine out of memory; a trim run now holds one at a time)

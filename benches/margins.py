@@ -5,6 +5,7 @@ import math
 import re
 import sys
 
+import lockpoint
 import search
 import spice
 
@@ -297,20 +298,20 @@ def dc_point(corner, code, devices):
 
 # the square wave runs 16 us from the operating point and is judged over its last 8 us, where the
 # start's own common-mode step has settled and a pumped oscillation has had time to grow
-SQUARE_STOP_US = 16.0
-SQUARE_FROM_US = 8.0
+SQUARE_STOP_US = lockpoint.STOP_US
+SQUARE_FROM_US = lockpoint.FROM_US
 
 
-def swing_run(corner, name, code, fo=None, devices=(), after=""):
+def swing_run(corner, name, code, fo=None, devices=(), after="", saves=()):
     """The sine at fo, or the square wave when fo is None, at a frozen code: each node's largest
     common-mode error over the measured window and, for the given devices, their peak margins; after
-    adds control lines to the deck."""
+    adds control lines to the deck and saves its vectors."""
     if fo is None:
         start, stop = SQUARE_FROM_US * 1e-6, SQUARE_STOP_US * 1e-6
     else:
         start, stop = search.sine_window(fo)
     save, measures, keys = peak_control(devices, start, stop) if devices else ("save", "", [])
-    save += " " + " ".join(search.common_mode_saves())
+    save += " " + " ".join(dict.fromkeys(search.common_mode_saves() + tuple(saves)))
     measures += "\n" + search.common_mode_swing_control(start, stop, "swing") + "\n" + after
     if fo is None:
         # KLU: the margins and swings are read to 0.1 and 0.01 mV, far above the few uV that it moves a transient
@@ -318,9 +319,9 @@ def swing_run(corner, name, code, fo=None, devices=(), after=""):
     else:
         # the sine is the hd3 bench's own, on the default solver, which its third harmonic needs
         deck = search.sine_deck(corner, code, fo, before=save, after=measures)
-    figures, _ = spice.run(corner, name, deck)
+    figures, folder = spice.run(corner, name, deck)
     peaks = peak_results(figures, devices, keys) if devices else None
-    return search.common_mode_swings(figures, "swing"), peaks
+    return search.common_mode_swings(figures, "swing"), peaks, folder
 
 
 def report(label, margins, ratios, labels, table=None):
@@ -354,6 +355,7 @@ def report_swing(label, errors):
 def headroom(corner, code, fo, sine_after=""):
     """Print the margins at codes 0, 32 and 63 and at the current peaks of the sine at fo and the square
     wave at code, the density at code 32 and the common-mode swings; the sine's deck takes sine_after.
+    Returns the square wave's edge sample at code, which the lock point starts from.
 
     One deck at a time within the bench's share of the cores, the longest (the sine) first; the DC
     figures go out before the mid-code square wave, so that they stay in the log if it fails.
@@ -363,13 +365,14 @@ def headroom(corner, code, fo, sine_after=""):
     devices, labels = probed(netlist)
     saturated, triodes = split(devices)
 
-    sine_errors, sine_peaks = swing_run(corner, "sine", code, fo, devices, after=sine_after)
-    square_errors, square_peaks = swing_run(corner, f"square_{code:02d}", code, None, devices)
+    sine_errors, sine_peaks, _ = swing_run(corner, "sine", code, fo, devices, after=sine_after)
+    square_errors, square_peaks, square_folder = swing_run(corner, f"square_{code:02d}", code, None, devices,
+                                                           after=lockpoint.CONTROL, saves=lockpoint.SAVES)
     tables = {c: dc_point(corner, c, devices) for c in CODES}
     for c, table in tables.items():
         report(f"code{c}", saturation_margins(table, saturated), triode_ratios(table, triodes), labels, table)
     print(f"density_code32 = {density(tables[32], FINGER, REPLICA[0]):.4f}", flush=True)
-    mid_errors, _ = swing_run(corner, f"square_{MID_CODE}", MID_CODE)
+    mid_errors, _, _ = swing_run(corner, f"square_{MID_CODE}", MID_CODE)
 
     report("peak", *sine_peaks, labels)
     report("square_peak", *square_peaks, labels)
@@ -377,3 +380,4 @@ def headroom(corner, code, fo, sine_after=""):
     report_swing("square", square_errors)
     report_swing(f"square{MID_CODE}", mid_errors)
     print(f"cm_swing_mv = {held_swing(sine_errors, square_errors, mid_errors):.2f}")
+    return lockpoint.read_sample(corner, square_folder)

@@ -227,3 +227,47 @@ def fundamental_delay(time, value, start, fundamental_hz, periods):
     if abs(delay) > 0.125 / fundamental_hz:
         raise MeasureError(f"fundamental is {1e9 * delay:.1f} ns off the edge: wrong polarity or no lock to it")
     return delay
+
+
+def edge_samples(time, value, square, clock, level, start, window_s=60e-9):
+    """value at each rise of clock that follows a rising edge of square after start within window_s."""
+    edges = [t for t in rising_edges(time, square, level) if t > start]
+    clocks = rising_edges(time, clock, level)
+    if not edges:
+        raise MeasureError(f"no rising square-wave edge after {start:.3g} s")
+    samples = []
+    for edge in edges:
+        after = clocks[(clocks >= edge - 1e-12) & (clocks <= edge + window_s)]
+        if len(after) == 0:
+            if edge + window_s > time[-1]:
+                break
+            raise MeasureError(f"no clock rise within {1e9 * window_s:.0f} ns of the square wave's edge at {edge:.4g} s")
+        samples.append(float(np.interp(after[0], time, value)))
+    if not samples:
+        raise MeasureError("no sampled square-wave edge")
+    return samples
+
+
+def lock_point(samples, fo_by_code):
+    """(f_o at the lock point, f_o step between the codes around it) from the edge sample of bp at
+    each code, which must rise through zero between two neighbouring codes; f_o is linear between them.
+
+    The search clears a bit where the sample is zero or above, so the lock lies above the highest
+    code with a negative sample."""
+    codes = sorted(samples)
+    for code in codes:
+        value, fo = samples[code], fo_by_code.get(code, math.nan)
+        if not (math.isfinite(value) and math.isfinite(fo) and fo > 0):
+            raise MeasureError(f"code {code}: sample {value}, f_o {fo}")
+    brackets = [(low, high) for low, high in zip(codes, codes[1:]) if samples[low] < 0 <= samples[high]]
+    falls = [(low, high) for low, high in zip(codes, codes[1:]) if samples[low] >= 0 > samples[high]]
+    if len(brackets) != 1 or falls:
+        raise MeasureError(f"the samples {samples} do not rise through zero exactly once")
+    low, high = brackets[0]
+    if high != low + 1:
+        raise MeasureError(f"codes {low} and {high} are not neighbours")
+    step = fo_by_code[high] - fo_by_code[low]
+    if step <= 0:
+        raise MeasureError(f"f_o falls from code {low} to {high}")
+    share = -samples[low] / (samples[high] - samples[low])
+    return fo_by_code[low] + share * step, step

@@ -33,15 +33,17 @@ def code_levels(code, tune=False, sq=False, cmp_clk=False):
 AC_SOURCES = "vsourcep sourcep vcm dc 0 ac 0.5\nvsourcen sourcen vcm dc 0 ac 0.5 180"
 
 
-# the tuner's 1 MHz square wave with 1 ns edges, first edge at 0.5 us
+# the tuner's 1 MHz square wave with 1 ns edges, first edge at 0.5 us, and cmp_clk, which rises with
+# each of its edges
 SQUARE_WAVE = "pulse(0 {vdd} 0.5u 1n 1n 499n 1u)"
+COMPARATOR_CLOCK = "pulse(0 {vdd} 0.5u 1n 1n 249n 500n)"
 
 
 def core_bench(corner, code, load_f=LOAD_F, extra="", sources=AC_SOURCES, square_wave=False):
     """Core at a code, inputs from 1 kohm a side around vcm, bp loaded with load_f a side; with
-    square_wave, tune is high and sq runs."""
+    square_wave, tune is high and sq and cmp_clk run."""
     levels = code_levels(code, tune=square_wave)
-    waves = {"sq": SQUARE_WAVE} if square_wave else None
+    waves = {"sq": SQUARE_WAVE, "cmp_clk": COMPARATOR_CLOCK} if square_wave else None
     return f"""core at code {code}, {corner.name}
 {corner.includes(*CORE_FILES, kit_cells=[BUFFER])}
 vsupply vdd 0 {{vdd}}

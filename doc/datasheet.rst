@@ -10,9 +10,9 @@ Every unit has a tail-less nfet_01v8_lvt input pair of five 0.5 um fingers a sid
 
 The string carries a copy of the bias current I_B through equal segments of the same resistor type as R_B, and its code-63 tap is held near 0.087 of vdd by a divider. One code therefore moves vs by I_B R_s, which follows the replica's overdrive, and codes 0 to 63 span from about 0.3 times the mid-code G to 1.6 to 1.8 times it at every corner and crossing (tuning-path testbench, schematic). The bp and lp nodes each have a common-mode amplifier that compares the node with vcm through NMOS difference pairs folded into PMOS sources and drives the triode gates under the output branches of the integrator on that node. The pairs' tails sink to vss, so at the lowest supply and the highest bias current they keep their current under the full signal swing and pass none of it to the common-mode loop. The amplifier's load is a pair of diodes fed from a copy of two unit input fingers, so its gain falls as the code raises the branch current. This holds the loop's phase margin at code 63, where the loop's crossover is highest, and keeps its time constant within 1 us at the lowest code that a search visits. The hp node is held by the units' own triode sense.
 
-After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. A sum of zero clears it too, because near the lock point an offset at bp splits the votes of the rising and falling edges, and clearing the bit there moves the lock down against the square wave's harmonic bias. After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
+After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. A sum of zero clears it too, because near the lock point an offset at bp splits the votes of the rising and falling edges, and clearing the bit there moves the lock down against the square wave's harmonic bias. The search therefore ends at its lock point or up to one code below it. The lock point lies above 1 MHz by the square wave's harmonic bias and by the units' compression at the square wave's swing, which grows with the step (74 to 129 mV over the corners), and it lies 2.18 to 2.92% above 1 MHz at the corners and 1.02 to 3.23% at the twelve crossings of the supply, temperature and process ranges (hd3 bench). After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
 
-In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. The group that code_in names must lie within two groups (eight codes) of the code that a full search reaches. At the fast corners and at slow_cold_low_rc (1.983 MHz) code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
+In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. The group that code_in names must lie within two groups (eight codes) of the code that a full search reaches. At the fast corners and at slow_cold_low_rc (1.984 MHz) code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
 
 Timing
 ------
@@ -88,22 +88,22 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      - fast_hot
      - limit
    * - f_o before trim, code 32 (MHz)
-     - 0.960
-     - 0.758
+     - 0.959
+     - 0.757
      - 1.203
      - 1.218
      -
    * - f_o at codes 0 and 63 (MHz)
-     - 0.307, 1.574
+     - 0.307, 1.575
      - 0.227, 1.330
-     - 0.400, 1.983
-     - 0.409, 1.854
+     - 0.400, 1.984
+     - 0.408, 1.854
      -
    * - f_o error after test-mode trim (%)
-     - 2.23
-     - 1.99
+     - 2.22
+     - 2.02
      - 1.98
-     - 0.37
+     - 0.41
      - 4
    * - code after trim
      - 35
@@ -112,11 +112,17 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      - 23
      -
    * - f_o error after the full search (%)
-     - 2.23 (code 35)
-     - 1.99 (code 46)
+     - 2.22 (code 35)
+     - 2.02 (code 46)
      - 1.98 (code 25)
-     - 2.17 (code 24)
+     - 2.13 (code 24)
      - 4
+   * - lock point above 1 MHz, and the lock point less one code step (%)
+     - 2.30, +0.23
+     - 2.32, +0.46
+     - 2.18, -0.45
+     - 2.92, +0.40
+     - 4, -4
    * - Q at the trimmed code
      - 3.07
      - 2.89
@@ -148,37 +154,37 @@ The figures are from the sign-off run quoted in the README: transistors on the s
      - 8.45
      -
    * - vsq_hi - vsq_lo (mV)
-     - 139
-     - 105
-     - 118
-     - 183
+     - 99
+     - 74
+     - 84
+     - 129
      -
    * - delay of the square wave's fundamental at the gK gates behind cmp_clk (ns)
-     - 1.52
+     - 1.31
      - 1.32
-     - 1.54
-     - 1.57
+     - 1.51
+     - 1.45
      -
    * - largest bp and lp common-mode error under the 200 mVpp sine and the square wave (mV)
-     - 1.36
-     - 0.86
-     - 1.32
-     - 2.11
+     - 1.21
+     - 0.57
+     - 0.87
+     - 2.05
      - 15
    * - unit-to-replica current density at code 32
-     - 1.017
-     - 0.989
-     - 0.984
-     - 1.034
+     - 1.015
+     - 0.987
+     - 0.983
+     - 1.032
      - 0.95 to 1.05
    * - supply power at 1.8 V, larger of search and normal operation (mW)
-     - 0.856 (search), 0.786 (normal)
+     - 0.829 (search), 0.786 (normal)
      -
      -
      -
      - 1.2
 
-Over ten fixed-seed mismatch samples at tt, Q ranges from 2.96 to 3.27, the peak gain from 0.975 to 1.042, bp and lp stay within 2.8 mV of vcm, hp within 50.2 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.4 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators) give Q from 3.17 to 3.70 and a peak gain from 1.048 to 1.185, and ten at slow_cold give Q from 2.78 to 3.10 and a peak gain from 0.920 to 1.000. The search's power is the average over reset release to done in the lock bench's own transient, normal operation is the average from 3 to 11 us after the search's last clock, and step 2 (code 48 at tt) draws 1.127 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
+Over ten fixed-seed mismatch samples at tt, Q ranges from 2.96 to 3.27, the peak gain from 0.975 to 1.042, bp and lp stay within 2.8 mV of vcm, hp within 50.2 mV, and bp's DC offset (integrator 2's input offset) ranges from -8.4 to +4.5 mV. Ten samples at fast_hot (``make mismatch``, outside CI, extracted integrators, run on the design before the square-wave arms were shortened to 84 um, whose AC figures at the four corners lie within 0.3% of today's) give Q from 3.17 to 3.70 and a peak gain from 1.048 to 1.185, and ten at slow_cold give Q from 2.78 to 3.10 and a peak gain from 0.920 to 1.000. The search's power is the average over reset release to done in the lock bench's own transient, normal operation is the average from 3 to 11 us after the search's last clock, and step 2 (code 48 at tt) draws 1.114 mW for its 10 us. Noise is an estimate from .noise with the comparator clock and the inmux still, because ngspice has no periodic noise analysis.
 
 The bandpass response at codes 0, 32 and 63 at tt and the output noise density at 105 C come from the same run (model and noise benches, transistor AC and .noise).
 
@@ -223,16 +229,16 @@ The filter is then the three node equations of hp, bp and lp, with each unit's G
      - fast_hot
      - limit
    * - model f_o at codes 0, 32 and 63 (MHz)
-     - 0.311, 0.963, 1.574
-     - 0.231, 0.762, 1.331
-     - 0.406, 1.209, 1.985
+     - 0.311, 0.963, 1.575
+     - 0.231, 0.761, 1.332
+     - 0.406, 1.209, 1.986
      - 0.413, 1.222, 1.848
      -
    * - transistor f_o at the same codes, whole filter by AC (MHz)
-     - 0.307, 0.960, 1.574
-     - 0.227, 0.758, 1.330
-     - 0.400, 1.203, 1.983
-     - 0.409, 1.218, 1.854
+     - 0.307, 0.959, 1.575
+     - 0.227, 0.757, 1.330
+     - 0.400, 1.203, 1.984
+     - 0.408, 1.218, 1.854
      -
    * - model_agreement, worst over those codes and the model's lock code (%)
      - 1.18
@@ -244,32 +250,32 @@ The filter is then the three node equations of hp, bp and lp, with each unit's G
      - 34 (35)
      - 45 (46)
      - 24 (25)
-     - 24 (23)
+     - 23 (23)
      -
    * - f_o error after the model's full search (%)
-     - 0.49
-     - 0.46
-     - 0.03
-     - 2.58
+     - 0.48
+     - 0.48
+     - 0.04
+     - 0.01
      - 4
    * - model Q and peak gain at that code
      - 3.08, 1.028
      - 2.98, 0.991
      - 3.17, 1.055
-     - 3.21, 1.067
+     - 3.21, 1.068
      -
    * - model HD3 at 200 mVpp (dBc) and noise from 0.5 to 2 MHz at the corner's temperature (uVrms)
      - -71.9, 144.6
      - -73.7, 114.6
      - -67.7, 135.3
-     - -69.7, 181.1
+     - -69.7, 181.3
      -
 
-Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.03 to 2.31% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.3 to +2.3 mV in the samples' block benches (the comparator's ramp bench holds only the reference and the comparator since the sign-off's cost was cut, so its devices draw other values than in the bench before, which gave -1.5 to +1.9 mV). The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
+Over the twenty fixed-seed mismatch samples at tt, the model's search ends 0.02 to 1.48% from 1 MHz (row fo_trim_model, limit 4%), with integrator 2's offset from -6.6 to +6.0 mV and the comparator's threshold from -1.3 to +2.3 mV in the samples' block benches (the comparator's ramp bench holds only the reference and the comparator since the sign-off's cost was cut, so its devices draw other values than in the bench before, which gave -1.5 to +1.9 mV). The model's noise is at the corner's own temperature, where the noise row is judged at 105 C, and the model leaves out the noise of R_z and of the common-mode amplifiers.
 
 .. image:: plots/fo_code.png
 
-Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case at slow_cold (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 1.40% from 1 MHz, against 0.49% at tt, 0.03% at slow_cold_low_rc and 2.58% at fast_hot. Test mode from the answer's group and from the groups on either side of it keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all four corners (``test_mode_direction_failures`` is 0).
+Because the block benches draw their own mismatch, a mismatch sample's model is a part like the sample and not the sample's own filter. The model's stress case (Q forced to 2.4 and 3.6 and a 3-sigma offset of integrator 2 and the comparator together, 13.2 mV) ends 1.60% from 1 MHz at tt, 1.38% at slow_cold, 0.04% at slow_cold_low_rc and 0.01% at fast_hot. Test mode from the answer's group and from the groups on either side of it keeps bits 5 to 2 and moves bits 1 and 0 toward the answer at all four corners (``test_mode_direction_failures`` is 0).
 
 Tuner logic
 -----------

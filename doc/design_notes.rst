@@ -312,6 +312,85 @@ Comparator input capacitance through Miller
 StrongARM input pair loading the preamplifier
    A W 16 pair cut the preamplifier pole. Fix: W 8.
 
+Lock point above 4% at ff and 105 C (attempt 1)
+   With cmgen arms of 120 um, the whole search at ff, 105 C and 1.75 V with low passives could end more than 4% above 1 MHz. A search keeps the highest code below its lock point, the f_o at which bp, sampled at the latch clock's rise after each rising edge of the square wave, changes sign from one code to the next, so it ends between the lock point less one code and the lock point. Square-wave runs of the core with the code frozen put the lock point there at 1.0457 MHz (+4.57%), with edge samples of -2.25 and +31.76 mV at codes 26 and 27 (f_o 1.0441 and 1.0681 MHz by AC), so code 26 lies 4.41% high (scratch ``signoff sim`` run of the lock point alone at that crossing, schematic with both integrators extracted). No row measured the lock point, and the searches at the four corners happened to end 2.0 to 3.4% from 1 MHz.
+
+   Cause: the square wave's harmonic bias and the units' compression at its swing. The step is the replica current through fixed arms, so it follows I_B, and bp's fundamental reached 241 mV peak at that crossing against 125 mV at slow_cold. At code 24 there (0.9955 MHz), bp's edge sample over its peak read -0.308 with arms of 120 um, -0.177 with 60 um and -0.113 with 12 um (same kind of scratch runs), so about 1.3% of the lock point's 4.6% remains without swing and the rest grows with about the step squared. A shorter arm removes only part of what lies above that 1.3%, and it widens the dead zone that an offset at bp makes at slow_cold's smaller swing, so the arms were cut to 0.7 of their length, which about halves the compression.
+
+   Fix: arms of 84 um. The hd3 bench now finds the lock point at every corner from square-wave runs at the codes around it (rows lock_point, at most 4% above 1 MHz, and lock_point_low, the lock point less one code step at most 4% below it), and benches/crossings.toml adds the supply ends that the crossings left out and ff, 105 C and 1.75 V (ff_hot_1v75). The trim bench's whole search and test mode end at code 25 there, 1.0197 MHz (+1.96%), and at ff, 105 C and 1.7 V, 1.0101 MHz (+1.01%), with no direction failure (``signoff sim benches/crossings.toml trim`` at those two, schematic with the integrator extracted). The lock points below come from an in-place ``signoff run`` of the sign-off configuration at the four corners and from ``signoff sim benches/crossings.toml hd3`` at the twelve crossings (schematic with the integrator extracted), where the hd3, cm_swing and replica_density rows also held and bp and lp stayed within 1.68 mV of vcm under swing:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner or crossing
+        - lock point above 1 MHz (%)
+        - f_o step between its codes (%)
+        - lock point less that step (%)
+      * - tt
+        - 2.30
+        - 2.08
+        - +0.23
+      * - slow_cold
+        - 2.32
+        - 1.86
+        - +0.46
+      * - slow_cold_low_rc
+        - 2.18
+        - 2.63
+        - -0.45
+      * - fast_hot
+        - 2.92
+        - 2.52
+        - +0.40
+      * - ss_hot
+        - 2.86
+        - 0.98
+        - +1.89
+      * - ss_hot_high_vdd
+        - 2.40
+        - 1.23
+        - +1.17
+      * - ss_cold_high_vdd
+        - 2.25
+        - 1.99
+        - +0.25
+      * - ff_cold
+        - 1.02
+        - 3.28
+        - -2.25
+      * - ff_cold_low_vdd
+        - 1.40
+        - 3.07
+        - -1.68
+      * - ff_hot_low
+        - 3.23
+        - 2.39
+        - +0.84
+      * - ff_hot_1v75
+        - 3.16
+        - 2.42
+        - +0.74
+      * - ff_hot_rc_high
+        - 2.55
+        - 1.63
+        - +0.92
+      * - sf_high
+        - 2.29
+        - 1.70
+        - +0.59
+      * - sf_low
+        - 2.33
+        - 2.53
+        - -0.20
+      * - fs_high
+        - 2.42
+        - 1.76
+        - +0.66
+      * - fs_low
+        - 2.53
+        - 2.61
+        - -0.08
+
 Crossings
 ---------
 

@@ -87,7 +87,7 @@ Second review
      - The square wave follows the replica overdrive and reaches about 196 mV at fast_hot, where gain compression moves the lock point by up to 3%.
      - serious
      - Hold the step near 100 mV at every corner and add compression to the budget and the model.
-     - The trim bench prints the step (``vsq_step_mv``), which still grows with the replica overdrive because the architecture keeps it as the replica current through fixed arms. The model takes the unit's compression at the step from its DC transfer (model bench: ``compression``, 0.985 at fast_hot), and its search ends at the same code with half and one and a half times the step (``code_at_half_step``, ``code_at_one_and_a_half_step``).
+     - The trim bench prints the step (``vsq_step_mv``), which still grows with the replica overdrive because the architecture keeps it as the replica current through fixed arms. The model takes the unit's compression at the step from its DC transfer (model bench: ``compression``, 0.992 at fast_hot), and its search ends at the same code with half and one and a half times the step (``code_at_half_step``, ``code_at_one_and_a_half_step``).
    * - 13
      - With the code frozen after a search at -40 C, warming to 105 C leaves f_o about 8% low, and no bench trims at one temperature and measures at another.
      - serious
@@ -263,3 +263,8 @@ Once every locked row was met, the plan's production margins and the cost of the
      - minor
      - Dummy plates at both edges, or an order whose edge columns belong one to each side, at the next drawing work.
      - not built yet (pending ``mim_edge_columns``).
+   * - 42
+     - ff, 105 C, 1.75 V: the whole search ended 4.41% high, below a lock point 4.57% high.
+     - serious
+     - cmgen arms of 84 um, 0.7 of the step.
+     - hd3 bench, rows lock_point and lock_point_low; trim bench at ff_hot_1v75, row crossing_lock.

@@ -5,9 +5,12 @@
 xm1 bottom vcm vsmid vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * square wave levels
-* 120 um an arm sets the step just above 100 mV at slow_cold
-xr1 ib vcm vss sky130_fd_pr__res_high_po_0p35 l=120
-xr2 vcm bottom vss sky130_fd_pr__res_high_po_0p35 l=120
+* The step is the replica current through fixed arms, so it grows with I_B to about 1.8 times
+* slow_cold's at fast_hot, and the units' compression at that swing lifts the lock point with about
+* the step squared. 84 um an arm keeps the lock point within 3.3% above 1 MHz at every corner and
+* crossing.
+xr1 ib vcm vss sky130_fd_pr__res_high_po_0p35 l=84
+xr2 vcm bottom vss sky130_fd_pr__res_high_po_0p35 l=84
 
 * level taps
 * ib and vsq_hi are separate ports, so each level leaves through an equal short resistor that carries no dc current

@@ -59,7 +59,7 @@ def test_report_totals_and_remainder(tmp_path):
     run(tmp_path, "model", "tt", 180, cpu_min=2.5)
     run(tmp_path, "lock", "tt", 600, cpu_min=10.0)
     text = bench_times.report(bench_times.runs(tmp_path), total_cpu=20.0)
-    assert "   other, 7.5, 24\n" in text
+    assert "   other, 7.5, 6\n" in text
     assert "   total, 20.0, 240\n" in text
     assert "   model, model, tt, 1, 3.0, 2.5\n" in text
     assert sum(bench_times.BUDGET.values()) == 240

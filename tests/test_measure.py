@@ -239,3 +239,64 @@ def test_fundamental_delay_fails_on_the_wrong_polarity_or_short_wave():
     wave[100] = np.nan
     with pytest.raises(MeasureError):
         measure.fundamental_delay(time, wave, 1e-6, 1e6, 4)
+
+
+def edge_waves(delay=5e-9, phase=0.3):
+    time = np.linspace(0, 6e-6, 60001)
+    square = np.where((time % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    clock = np.where(((time - 0.5e-6 - delay) % 0.5e-6) < 0.25e-6, 1.8, 0.0)
+    value = 0.1 * np.sin(2 * math.pi * 1e6 * (time - 0.5e-6) + phase)
+    return time, value, square, clock
+
+
+def test_edge_samples_read_the_clock_after_each_rising_edge():
+    time, value, square, clock = edge_waves(delay=5e-9, phase=0.3)
+    samples = measure.edge_samples(time, value, square, clock, 0.9, 1e-6)
+    expected = 0.1 * math.sin(2 * math.pi * 1e6 * 5e-9 + 0.3)
+    assert len(samples) == 5
+    assert samples == pytest.approx([expected] * 5, abs=2e-4)
+
+
+def test_edge_samples_use_rising_not_falling_square_edges():
+    time, value, square, clock = edge_waves(delay=5e-9, phase=0.3)
+    samples = measure.edge_samples(time, value, 1.8 - square, clock, 0.9, 1.2e-6)
+    assert len(samples) == 4
+    assert samples == pytest.approx([-0.1 * math.sin(2 * math.pi * 1e6 * 5e-9 + 0.3)] * 4, abs=2e-4)
+
+
+def test_edge_samples_fail_without_clock_or_edges():
+    time, value, square, clock = edge_waves()
+    with pytest.raises(MeasureError, match="no clock rise"):
+        measure.edge_samples(time, value, square, np.zeros_like(time), 0.9, 1e-6)
+    with pytest.raises(MeasureError, match="no rising square-wave edge"):
+        measure.edge_samples(time, value, np.zeros_like(time), clock, 0.9, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.edge_samples(time[:1], value[:1], square[:1], clock[:1], 0.9, 0)
+
+
+def test_lock_point_interpolates_between_neighbours():
+    fo, step = measure.lock_point({24: -30e-3, 25: 10e-3}, {24: 1.02e6, 25: 1.045e6})
+    assert fo == pytest.approx(1.03875e6)
+    assert step == pytest.approx(0.025e6)
+    fo, _ = measure.lock_point({23: -50e-3, 24: -30e-3, 25: 10e-3, 26: 40e-3},
+                               {23: 0.99e6, 24: 1.02e6, 25: 1.045e6, 26: 1.07e6})
+    assert fo == pytest.approx(1.03875e6)
+
+
+def test_lock_point_on_a_zero_sample_is_that_code():
+    fo, _ = measure.lock_point({24: -30e-3, 25: 0.0}, {24: 1.02e6, 25: 1.045e6})
+    assert fo == pytest.approx(1.045e6)
+
+
+@pytest.mark.parametrize("samples,fo_by_code,match", [
+    ({24: 30e-3, 25: -10e-3}, {24: 1.02e6, 25: 1.045e6}, "exactly once"),
+    ({24: -30e-3, 25: -10e-3}, {24: 1.02e6, 25: 1.045e6}, "exactly once"),
+    ({23: -5e-3, 24: 30e-3, 25: -10e-3, 26: 20e-3}, {c: 1e6 + c for c in range(23, 27)}, "exactly once"),
+    ({24: -30e-3, 26: 10e-3}, {24: 1.02e6, 26: 1.07e6}, "neighbours"),
+    ({24: -30e-3, 25: 10e-3}, {24: 1.045e6, 25: 1.02e6}, "falls"),
+    ({24: -30e-3, 25: 10e-3}, {24: 1.02e6}, "f_o nan"),
+    ({24: math.nan, 25: 10e-3}, {24: 1.02e6, 25: 1.045e6}, "sample nan"),
+])
+def test_lock_point_refuses_swapped_or_garbled_input(samples, fo_by_code, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.lock_point(samples, fo_by_code)

@@ -19,7 +19,7 @@ from pathlib import Path
 BUDGET = {
     "model": 80,
     "trim": 60,
-    "hd3": 18,
+    "hd3": 36,
     "lock": 12,
     "ac": 11,
     "decks": 10,
@@ -29,7 +29,7 @@ BUDGET = {
     "fault fourth_ga0": 12,
     "fault cmamp_mirror_long": 2,
     "fault vote_sign": 1,
-    "other": 24,
+    "other": 6,
 }
 DECKS = ("vsbuf_loop", "cmfb_loop", "bias_start", "integrator_phase", "integrator_row")
 LOGIC = ("logic", "reset")

@@ -24,29 +24,31 @@ Every figure below comes from `.ci/run` in a fresh clone of commit 6541298 (`sig
 
 | row | limit | tt | slow_cold | slow_cold_low_rc | fast_hot | bench | status |
 |---|---|---|---|---|---|---|---|
-| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 2.23% (code 35, done at 75.9 us) | 1.99% (code 46) | 1.98% (code 25) | 2.17% (code 24) | lock at tt, trim elsewhere | met |
-| largest bp and lp common-mode error over the vote windows of the full search | | 1.5 mV | 1.5 mV | 2.0 mV | 3.0 mV | lock at tt, trim elsewhere | |
-| fo_trim, f_o error after test mode | at most 4% | 2.23% (code 35) | 1.99% (code 46) | 1.98% (code 25) | 0.37% (code 23) | trim | met |
+| lock_typical (tt) and lock_corners (project row), f_o error after the full search | at most 4% | 2.22% (code 35, done at 75.9 us) | 2.02% (code 46) | 1.98% (code 25) | 2.13% (code 24) | lock at tt, trim elsewhere | met |
+| largest bp and lp common-mode error over the vote windows of the full search | | 1.2 mV | 1.0 mV | 1.7 mV | 2.5 mV | lock at tt, trim elsewhere | |
+| fo_trim, f_o error after test mode | at most 4% | 2.22% (code 35) | 2.02% (code 46) | 1.98% (code 25) | 0.41% (code 23) | trim | met |
+| lock_point (project row), f_o at which bp's edge sample changes sign, above 1 MHz | at most 4% | 2.30% | 2.32% | 2.18% | 2.92% | hd3 | met |
+| lock_point_low (project row), the lock point less one code step | at least -4% | +0.23% (step 2.08%) | +0.46% (step 1.86%) | -0.45% (step 2.63%) | +0.40% (step 2.52%) | hd3 | met |
 | q at the trimmed code | 2.4 to 3.6 | 3.07 | 2.89 | 3.24 | 3.32 | trim | met |
 | peak_gain (project row) | 0.891 to 1.122 | 1.021 | 0.959 | 1.078 | 1.105 | trim | met |
 | lock_directions (tt) and trim_directions (the other corners), project rows: decisions of the full search that moved the code away from 1 MHz where AC at the step's code lies more than 4% from it | 0 | 0 (4 of 6 decisions judged) | 0 (3 judged) | 0 (4 judged) | 0 (5 judged) | lock at tt, trim elsewhere | met |
 | q_mismatch, 10 samples at tt | 2.4 to 3.6 | 2.96 to 3.27 | | | | ac | met |
 | hd3, 200 mVpp at f_o | at most -36 dBc | -64.0 dBc | -56.3 dBc | -58.2 dBc | -64.8 dBc | hd3 | met, stretch met |
 | noise at 105 C, 0.5 to 2 MHz | at most 200 uVrms | 165.8 | 154.1 | 180.3 | 179.9 | noise | met |
-| power at 1.8 V, larger of the search average and normal operation, from the lock bench's transient | at most 1.2 mW | 0.856 mW (search), 0.786 mW (normal), 1.127 mW during step 2 at code 48 | | | | lock | met |
+| power at 1.8 V, larger of the search average and normal operation, from the lock bench's transient | at most 1.2 mW | 0.829 mW (search), 0.786 mW (normal), 1.114 mW during step 2 at code 48 | | | | lock | met |
 | vsbuf phase margin, worst of codes 0 and 63 | at least 60 deg | 77.7 | 80.1 | 75.7 | 74.6 | vsbuf_loop | met |
 | common-mode loops' phase margin, worst of hp, bp and lp at codes 8, 16 and 63 | at least 45 deg | 62.5 | 61.5 | 58.7 | 62.8 | cmfb_loop | met |
 | bias start-up current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | bias_start | met |
-| cm_swing (project row), largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at codes 32 and the searched one | at most 15 mV | 1.36 | 0.86 | 1.32 | 2.11 | hd3 | met |
-| V_DS - V_DSAT at the current peaks of the sine and of the square wave at the searched code | | -26.8, -205.7 mV | -14.1, -106.2 mV | -26.4, -146.6 mV | -133.1, -412.4 mV | hd3 | |
-| replica_density at code 32 (project row) | 0.95 to 1.05 | 1.017 | 0.989 | 0.984 | 1.034 | hd3 | met |
-| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 54.8 | 70.2 | -44.5 | hd3 | stretch missed |
+| cm_swing (project row), largest bp and lp common-mode error under the 200 mVpp sine at f_o and the square wave at codes 32 and the searched one | at most 15 mV | 1.21 | 0.57 | 0.87 | 2.05 | hd3 | met |
+| V_DS - V_DSAT at the current peaks of the sine and of the square wave at the searched code | | -26.8, -112.2 mV | -14.1, -47.6 mV | -26.4, -73.6 mV | -133.1, -256.2 mV | hd3 | |
+| replica_density at code 32 (project row) | 0.95 to 1.05 | 1.015 | 0.987 | 0.983 | 1.032 | hd3 | met |
+| saturation_margin at code 32 (project stretch row) | at least 0 mV | 66.5 | 54.8 | 70.2 | -44.6 | hd3 | stretch missed |
 | integrator excess phase (project stretch row) | within 0.35 deg | +0.08 | +0.37 | -0.03 | -0.16 | integrator_phase | stretch missed |
-| untrimmed f_o at code 32 | | 0.960 MHz | 0.758 MHz | 1.203 MHz | 1.218 MHz | trim | |
-| f_o at codes 0 and 63 | | 0.307, 1.574 MHz | 0.227, 1.330 MHz | 0.400, 1.983 MHz | 0.409, 1.854 MHz | trim | |
+| untrimmed f_o at code 32 | | 0.959 MHz | 0.757 MHz | 1.203 MHz | 1.218 MHz | trim | |
+| f_o at codes 0 and 63 | | 0.307, 1.575 MHz | 0.227, 1.330 MHz | 0.400, 1.984 MHz | 0.408, 1.854 MHz | trim | |
 | model_agreement, model f_o against the filter's AC at codes 0, 32, 63 and the model's code | at most 2% | 1.18% | 1.64% | 1.53% | 1.01% | model | met |
-| fo_trim_model, f_o error after the model's full search, with the common mode's settling in its plant | at most 4% | 0.49% (code 34); 0.03 to 2.31% over 20 samples | 0.46% (code 45) | 0.03% (code 24) | 2.58% (code 24) | model | met |
-| model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 0.49% | 1.40% | 0.03% | 2.58% | model | within 4% |
+| fo_trim_model, f_o error after the model's full search, with the common mode's settling in its plant | at most 4% | 0.48% (code 34); 0.02 to 1.48% over 20 samples | 0.48% (code 45) | 0.04% (code 24) | 0.01% (code 23) | model | met |
+| model's search with Q forced to 2.4 and 3.6 and a 3-sigma offset | | 1.60% | 1.38% | 0.04% | 0.01% | model | within 4% |
 | logic_bench, failed checks of the tuner's cocotb bench | 0 | 0 of 536 | | | | logic | met |
 | done_time, reset release to done around the model | at most 100 us | 75.875 us | | | | logic | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | | reset | met |
@@ -55,9 +57,9 @@ Every figure below comes from `.ci/run` in a fresh clone of commit 6541298 (`sig
 
 The drawn integrator passes `signoff run signoff/integrator.toml` in the same run: no DRC errors, an LVS match, and a unity-gain frequency of 0.995, 0.788 and 1.264 MHz at tt, slow_cold and fast_hot on its extracted netlist, and 1.255 MHz at slow_cold_low_rc in a run of that configuration alone once the corner was added to it. All four planted faults are caught, three in the filter's configuration and one in the integrator's, and both runs end SIGNOFF PASS. The items that no row gates (stretch misses and the project's own open items) stand in signoff/pending, which CI prints.
 
-At tt, slow_cold and slow_cold_low_rc the transistor search ends one code above the model's, where one code moves f_o by about 2.5%, so the errors after a search sit near 2% where the run before the amplifiers' change read 0.34% at tt. The search ends at the lock point or one code below it, and the lock point lies above 1 MHz by the square wave's harmonic bias and compression, so where the codes fall against it sets the error. At slow_cold_low_rc code 63 reaches 1.983 MHz, above the 1.9 MHz that test mode wants, so a code_in there must also stay within two groups of the answer.
+A search ends at its lock point or up to one code below it. The lock point lies above 1 MHz by the square wave's harmonic bias and by the units' compression at the square wave's swing, and the hd3 bench finds it from square-wave runs at the codes around it (rows lock_point and lock_point_low). At every corner the whole search ends one code above the model's, where one code moves f_o by 1.9 to 2.6%. At slow_cold_low_rc code 63 reaches 1.984 MHz, above the 1.9 MHz that test mode wants, so a code_in there must also stay within two groups of the answer.
 
-Outside CI, `make mismatch` (extracted integrators, the same design) gave Q from 2.78 to 3.10 over ten samples at slow_cold and from 3.17 to 3.70 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.185, so that item is open. At the eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI, the same design), fast transistors with high passives among them, the trim bench met the fo_trim, q, peak_gain and trim_directions rows (then test mode from the groups below and above the trimmed one) and the margins bench the cm_swing row at every one, with the largest f_o error 3.42% at ff, 105 C and 1.7 V, the largest peak gain 1.111 at ff, -40 C and 1.9 V and bp and lp within 2.73 mV of vcm under swing. The whole search was not run there. The trim bench now runs it at every corner but tt, and the crossings configuration holds it with the rows crossing_lock and crossing_directions, but `make crossings` has not been run since (pending crossings_whole_search).
+At the twelve crossings of benches/crossings.toml (supply, temperature and process, fast transistors with high passives among them), `signoff sim benches/crossings.toml hd3` (outside CI, schematic with the integrator extracted) placed the lock point 1.02 to 3.23% above 1 MHz, highest at ff, 105 C and 1.7 V with low passives, and the lock point less one code step no lower than -2.25% (ff, -40 C, 1.9 V), so no supply or temperature between the corners can end a search more than 4% from 1 MHz. The hd3, cm_swing and replica_density rows held at every crossing. The trim bench's whole search and test mode at ff, 105 C with low passives ended at code 25 at 1.75 V (+1.96%) and at 1.7 V (+1.01%). The trim bench has not run at the other ten crossings on the present design, nor have the block benches (pending crossings_whole_search). On the design before the square-wave arms were shortened to 84 um (cmgen), whose AC figures at the four corners lie within 0.3% of today's, `make crossings` met the fo_trim, q, peak_gain and trim_directions rows at eight crossings, with the largest peak gain 1.111 at ff, -40 C and 1.9 V, and `make mismatch` (extracted integrators) gave Q from 2.78 to 3.10 over ten samples at slow_cold and from 3.17 to 3.70 at fast_hot, where one sample exceeds 3.6 and its peak gain reaches 1.185, so that item is open.
 
 ## Ports
 
@@ -84,7 +86,7 @@ On a fresh machine, the first command sets up the Python environment, compiles t
 
 `.ci/run` installs what is missing and calls `make test`.
 
-Three longer runs are make targets outside CI, whose results are recorded in doc/design_notes.rst once run: `make crossings` runs each block's shortest bench, the hd3 bench with its margins and common-mode swings, and the trim bench with its test mode and whole search at the crossings of the supply, temperature and process ranges, fast transistors with high passives among them (benches/crossings.toml), `make mismatch` runs the ten mismatch samples of the ac bench at slow_cold and fast_hot, and `make drift` trims at slow_cold, tt and fast_hot and then measures f_o with the code frozen from -40 to 105 C and 1.7 to 1.9 V (benches/drift.toml).
+Three longer runs are make targets outside CI, whose results are recorded in doc/design_notes.rst once run: `make crossings` runs each block's shortest bench, the hd3 bench with its margins, common-mode swings and lock point, and the trim bench with its test mode and whole search at the crossings of the supply, temperature and process ranges, fast transistors with high passives among them (benches/crossings.toml), `make mismatch` runs the ten mismatch samples of the ac bench at slow_cold and fast_hot, and `make drift` trims at slow_cold, tt and fast_hot and then measures f_o with the code frozen from -40 to 105 C and 1.7 to 1.9 V (benches/drift.toml).
 
 ## Layout of the repository
 
