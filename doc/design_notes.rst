@@ -842,3 +842,5 @@ Sign-off cost (attempt 3)
    The second fresh-clone run of attempt 3 (commit 24b3277: the same code with a test of the ngspice session and documents added, empty HOME) ran with one more whole-search transient beside it, the lock bench at tt by ``signoff sim`` started with it (12.8 CPU-minutes over 14.6 minutes). It took 32.0 minutes and 208 CPU-minutes (user 12212 s and system 271 s), with SIGNOFF PASS on both configurations and the same values.csv as the run alone: 0.8 minutes of setup, 26.5 for the filter's rows, 4.6 for its faults and 0.1 for the integrator's configuration. One more process on the full machine slowed the rows by 3.4 minutes, more than its own share of the cores, because the decks here are limited by memory more than by the cores: the same decks run 1.3 to 1.8 times slower on a full machine than alone. So the 240 CPU-minutes are met in all four runs of this work (194 to 208), and the 30 minutes alone (28.8) but not with the transient beside the run (32.0). After three recorded attempts this stays in signoff/pending (``ci_time``) with these figures. What sets the wall time is the total work of the filter's rows on a full machine (about 185 CPU-minutes, of which the model's 24 runs take 70, the trim bench's whole-search and test-mode transients 58 and the hd3 bench 18) and then the faults' 4.6 to 5.1 minutes, where fourth_ga0's four model runs go two at a time. The next levers are the model's settling decks (about 40% of a model run, and the most slowed on a full machine), the AC searches' one ngspice run a step (each spends half its time parsing the kit's models, as the tuning path did before its session), and the model runs of the fourth_ga0 fault.
 
    A last fresh-clone run of main after a refactor of the model bench's list of test-mode ends (commit 5118098, empty HOME, alone on the machine) took 28.6 minutes and 192 CPU-minutes (user 11255 s and system 249 s), with SIGNOFF PASS on both configurations and the same values.csv as attempt 3's runs.
+
+   The fresh-clone run of commit 59286b3 (cmgen arms of 84 um and the lock point in the hd3 bench, empty HOME, alone on the machine) had not finished after 58 minutes, with its hd3 bench still running. This machine ran every deck about twice as slowly as the machine of the runs above: the model's twenty tt samples, whose decks the change left alone, took 5.5 to 7.2 CPU-minutes each against 2.9 on average in attempt 3, the lock bench 24.7 against 11.3 and the trim bench 34.1 to 34.8 at the corners against 17.4 to 17.7. The hd3 bench's lock point adds two to four 12 us square-wave runs and their AC runs at each corner, about as much work again as the bench had before. Every figure that run had printed equalled the in-place run's.
