@@ -12,7 +12,7 @@ The string carries a copy of the bias current I_B through equal segments of the 
 
 After rst_n is released the tuner waits 64 clock cycles, then runs six steps of 24 settle and 16 decide cycles. In each step the inmux drives the filter with a 1 MHz square wave of plus and minus (vsq_hi - vsq_lo), the comparator samples bp at the eight square-wave edges, and a vote is counted at each edge: plus one at a rising edge when bp is positive and at a falling edge when bp is negative. A positive sum means f_o is above the lock point and clears the step's bit. A sum of zero clears it too, because near the lock point an offset at bp splits the votes of the rising and falling edges, and clearing the bit there moves the lock down against the square wave's harmonic bias. The search therefore ends at its lock point or up to one code below it. The lock point lies above 1 MHz by the square wave's harmonic bias and by the units' compression at the square wave's swing, which grows with the step (74 to 129 mV over the corners), and it lies 2.18 to 2.92% above 1 MHz at the corners and 1.02 to 3.23% at the twelve crossings of the supply, temperature and process ranges (hd3 bench). After the last step done is asserted, tune falls, the inmux returns the filter to inp and inn, and the code is held until rst_n falls again.
 
-In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. The group that code_in names must lie within two groups (eight codes) of the code that a full search reaches. At the fast corners and at slow_cold_low_rc (1.984 MHz) code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
+In test mode (test_en high at reset release) bits 5 to 2 are taken from code_in and only bits 1 and 0 are searched. Test mode therefore ends inside the group that code_in names, and it meets the specification's 4% only when that group holds the code that a full search reaches (the trim bench takes the group from an AC search of bits 5 to 2 at 1 MHz). Started from any other group, it ends at that group's code nearest the answer, one to four codes from it when the group lies next to the answer's, where one code moves f_o by 0.98 to 3.28% over the corners and crossings (hd3 bench, schematic with the integrators extracted). The group must also lie within two groups (eight codes) of the answer, and that bound only keeps the search away from the false lock near 2 MHz: at the fast corners and at slow_cold_low_rc (1.984 MHz) code 63 lies near or above 2 MHz, where the square wave's third harmonic sits near the filter's peak and the edge votes read "below" again, so a test mode started far above the answer can return a wrong code with done asserted. A full search never visits such a code.
 
 Timing
 ------
@@ -307,7 +307,7 @@ rst_n is timed as a synchronous input, so its release must come from logic clock
 Drift and repeat search
 -----------------------
 
-The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift`` on the design before the common-mode amplifiers' pairs were folded, schematic with the integrator extracted), f_o moves 7.6 to 16.0% over -40 to 105 C and 5.3 to 6.3% over 1.7 to 1.9 V, which is about 0.05 to 0.11% a degree and 2.7 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, each of which with the largest trim error of 2.23% (trim bench at tt, README's run) stays within the specification's 4%. The rule comes from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
+The code found by a search is held until rst_n falls again, and f_o then moves with temperature and supply. With the code frozen after a search (drift bench, ``make drift`` on the design before the common-mode amplifiers' pairs were folded, schematic with the integrator extracted), f_o moves 7.6 to 16.0% over -40 to 105 C and 5.3 to 6.3% over 1.7 to 1.9 V, which is about 0.05 to 0.11% a degree and 2.7 to 3.2% for 0.1 V. The search must therefore be repeated by a pulse on rst_n after a change of more than 15 C or 0.05 V since the last search. Those steps move f_o by at most 1.7% and 1.6%, and a search ends up to 3.23% above 1 MHz, at or below the highest lock point over the corners and the twelve crossings (ff, 105 C, 1.7 V with low passives; hd3 bench at the crossings, run outside CI, schematic with the integrators extracted), so after such a search the rule does not hold the specification's 4% (up to 4.9%); steps of 6 C or 0.02 V, or of 3 C and 0.01 V together, keep the drift within the 0.77% left and so hold it. Both sets of steps come from the drift bench's grid of three temperatures and three supplies, not from a finer sweep.
 
 Layout
 ------
