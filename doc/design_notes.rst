@@ -844,3 +844,24 @@ Sign-off cost (attempt 3)
    A last fresh-clone run of main after a refactor of the model bench's list of test-mode ends (commit 5118098, empty HOME, alone on the machine) took 28.6 minutes and 192 CPU-minutes (user 11255 s and system 249 s), with SIGNOFF PASS on both configurations and the same values.csv as attempt 3's runs.
 
    The fresh-clone run of commit 59286b3 (cmgen arms of 84 um and the lock point in the hd3 bench, empty HOME, alone on the machine) had not finished after 58 minutes, with its hd3 bench still running. This machine ran every deck about twice as slowly as the machine of the runs above: the model's twenty tt samples, whose decks the change left alone, took 5.5 to 7.2 CPU-minutes each against 2.9 on average in attempt 3, the lock bench 24.7 against 11.3 and the trim bench 34.1 to 34.8 at the corners against 17.4 to 17.7. The hd3 bench's lock point adds two to four 12 us square-wave runs and their AC runs at each corner, about as much work again as the bench had before. Every figure that run had printed equalled the in-place run's.
+
+   The fresh-clone run of commit 98c7ebe (the circuits of 59286b3 with two datasheet paragraphs changed, empty HOME, alone on the machine) took 60.9 minutes and 350 CPU-minutes (user 20656 s and system 367 s), with SIGNOFF PASS on both configurations and a values.csv equal to the in-place run's of 59286b3 (whose logic rows are missing): about 1 minute of setup, 45.2 for the filter's rows, 14.4 for its faults and 0.2 for the integrator's configuration. tools/bench_times.py on its folder gives these CPU-minutes against the budgets:
+
+   .. csv-table::
+      :header: "budget line", "CPU min used", "budget, CPU min"
+
+      model, 101.7, 80
+      trim, 72.8, 60
+      hd3, 78.8, 36
+      lock, 12.3, 12
+      ac, 15.5, 11
+      decks, 24.7, 10
+      noise, 5.3, 4
+      flow, 2.3, 4
+      logic, 0.1, 2
+      fault fourth_ga0, 28.3, 12
+      fault cmamp_mirror_long, 2.6, 2
+      fault vote_sign, 0.1, 1
+      total, 344.4 (benches only), 240
+
+   The hd3 bench took 18.1 to 21.6 CPU-minutes a corner against 18 for all four corners in attempt 3, so the lock point's square-wave runs are the largest share of the rise. The lock bench (12.3) and the trim bench (20.8 to 22.9 at the three whole-search corners) ran within 1.3 times attempt 3's figures, while each model run took 5.9 to 7.9 CPU-minutes against about 2.9, so this machine's speed differed from the 59286b3 run's too.

@@ -20,7 +20,7 @@ The filter is a KHN state-variable biquad built from fourteen identical OTA unit
 
 ## Results
 
-Every figure below comes from two runs of commit 59286b3 on a machine that ran the decks about twice as slowly as the machine of the earlier runs: `signoff run signoff/arbitune.toml` in the working tree, with other simulations beside it, and the fresh-clone `.ci/run`, which printed the same figures for every bench it had finished when this table was written (lock, trim, model, ac, noise, the decks and the hd3 bench at fast_hot and slow_cold_low_rc). The logic bench's figures come from the fresh-clone run alone, because the in-place run was started outside make, where cocotb is not on the PATH. Transistors are on the schematic, both integrators come from the extracted layout and the tuner runs as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom. doc/design_notes.rst (Sign-off cost) lists every bench's time in an earlier run against its budget.
+Every figure below comes from two runs of the circuits of commit 59286b3: `signoff run signoff/arbitune.toml` in the working tree, with other simulations beside it, and the fresh-clone `.ci/run` of commit 98c7ebe (the same circuits, two datasheet paragraphs changed), which printed the same figures for every row. The logic bench's figures come from the fresh-clone run alone, because the in-place run was started outside make, where cocotb is not on the PATH. Transistors are on the schematic, both integrators come from the extracted layout and the tuner runs as RTL in d_cosim. The model's rows are the model's own figures, from block benches on the same netlists. slow_cold_low_rc is ss, 1.7 V and -40 C with low passives, the highest bias current against the least headroom. doc/design_notes.rst (Sign-off cost) lists every bench's CPU time in the fresh-clone run against its budget.
 
 | row | limit | tt | slow_cold | slow_cold_low_rc | fast_hot | bench | status |
 |---|---|---|---|---|---|---|---|
